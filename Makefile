@@ -1,0 +1,38 @@
+# whisar build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEM ?= xschem
+YOSYS ?= yosys
+BUILD := build
+CELLS := cap_array bp_switch tp_switch cap_hold comparator
+NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice) $(BUILD)/spice/sar_ctrl.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sim check test signoff preflight clean
+
+all: netlists
+
+netlists: preflight $(NETLISTS)
+
+preflight:
+	@$(PYTHON) -m whisar.preflight
+
+# Type out the array schematic
+xschem/cap_array.sch: xschem/gen_cap_array.py
+	$(PYTHON) xschem/gen_cap_array.py > $@.tmp && mv $@.tmp $@
+
+# Netlist one leaf cell
+$(BUILD)/spice/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p $(BUILD)/spice $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) $(XSCHEM) -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# Synthesise the control logic to kit cells
+$(BUILD)/spice/sar_ctrl.spice: rtl/sar_ctrl.sv flow/synth.sh flow/synth.ys whisar/kit_netlist.py
+	bash flow/synth.sh
