@@ -10,9 +10,28 @@ NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice) $(BUILD)/spice/sar_ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim check test signoff preflight clean
+.PHONY: all setup netlists sim check test signoff preflight clean
 
 all: netlists
+
+# Install the Python packages that the tests use
+setup:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# Convert one input at the typical corner
+SIM_INPUT ?= 127.5
+sim: setup netlists
+	signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=$(SIM_INPUT)
+
+# Run the unit tests
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run every sign-off configuration whole
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: netlists test signoff
 
 netlists: preflight $(NETLISTS)
 

@@ -1,0 +1,48 @@
+* whisar convert: one conversion of vin_lsb at one corner
+
+.include spice/whisar_adc.spice
+
+* Supplies and references through their source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vdd}
+rreference reference vref 100
+vcommon common 0 {vdd/2}
+rcommon common vcm 1k
+vinput input 0 {vin_lsb*vdd/256}
+rinput input vin 10k
+
+* Clock, reset and start
+* Rising edges fall at 0.5 us + k us, so the reset release at 1.25 us is a
+* quarter period from either edge.
+vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock clk 50
+vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+rreset reset rst_n 50
+vstart start_source 0 {vdd}
+rstart start_source start 50
+
+* Converter
+xadc vdd 0 vref vcm vin clk rst_n start data7 data6 data5 data4 data3 data2 data1 data0 done whisar_adc
+
+* Output loads, one flip-flop input and a short wire each
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cdone done 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save done data7 data6 data5 data4 data3 data2 data1 data0 xadc.top
+tran 2n 15u 0 5n
+let top = v(xadc.top)
+wrdata convert.dat done data7 data6 data5 data4 data3 data2 data1 data0 top
+.endc
+
+.end

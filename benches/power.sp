@@ -1,0 +1,50 @@
+* whisar power: four conversions, supply power over the last three
+
+.include spice/whisar_adc.spice
+
+* Supplies and references through their source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vdd}
+rreference reference vref 100
+vcommon common 0 {vdd/2}
+rcommon common vcm 1k
+
+* Input ramp from 10% to 90% of vref over the four conversions
+vinput input 0 pwl(0 {0.1*vdd} 48u {0.9*vdd})
+rinput input vin 10k
+
+* Clock, reset and start
+vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock clk 50
+vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+rreset reset rst_n 50
+vstart start_source 0 {vdd}
+rstart start_source start 50
+
+* Converter
+xadc vdd 0 vref vcm vin clk rst_n start data7 data6 data5 data4 data3 data2 data1 data0 done whisar_adc
+
+* Output loads, one flip-flop input and a short wire each
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cdone done 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save done supply reference common i(vsupply) i(vreference) i(vcommon)
+tran 2n 48u 0 5n
+let p_vdd = -v(supply) * i(vsupply)
+let p_vref = -v(reference) * i(vreference)
+let p_vcm = -v(common) * i(vcommon)
+wrdata power.dat done p_vdd p_vref p_vcm
+.endc
+
+.end
