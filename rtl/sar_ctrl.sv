@@ -1,0 +1,144 @@
+// SAR control logic
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       above,
+    output logic       trk,
+    output logic       trk_b,
+    output logic [7:0] ref_b,
+    output logic [8:0] gnd,
+    output logic       tp_on,
+    output logic       tp_on_b,
+    output logic       cmp_clk,
+    output logic [7:0] data,
+    output logic       done
+);
+    logic       clk_buf;
+    logic       reset_meta, reset_n;
+    logic       start_meta, start_sync;
+    logic       run;
+    logic [4:0] phase;
+    logic [7:0] trial, opens, decides;
+    logic       idle_or_first, converting, strobe, strobe_n;
+    logic [7:0] result, result_late;
+    logic       data_clk;
+    logic       hold_top, hold_late, strobe_late;
+    logic       trial_on, trial_off;
+
+    // Buffer the clock
+    sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk), .X(clk_buf));
+
+    // Synchronise reset release and start
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+    always_ff @(posedge clk_buf)
+        {start_sync, start_meta} <= {start_meta, start};
+
+    // Step the Johnson counter
+    // One bit changes on every edge, so each two-input decode below is
+    // glitch-free. Phase 0 and idle are both 00000 and differ by run.
+    always_ff @(posedge clk_buf or negedge reset_n)
+        if (!reset_n) begin
+            phase <= '0;
+            run   <= 1'b0;
+            done  <= 1'b0;
+        end else begin
+            phase <= {!phase[0] & (run | phase[4]), phase[4:1]};
+            run   <= start_sync | (run & !trial[0]);
+            done  <= trial[0];
+        end
+
+    // Decode the phases
+    assign idle_or_first = !phase[4] & !phase[0];
+    assign converting    = phase[4] | phase[0];
+    assign strobe        = phase[3] | phase[0];
+    assign strobe_n      = !strobe;
+    assign trial[7]      = phase[3] & !phase[2];
+    assign trial[6]      = phase[2] & !phase[1];
+    assign trial[5]      = phase[1] & !phase[0];
+    assign trial[4]      = phase[4] & phase[0];
+    assign trial[3]      = !phase[4] & phase[3];
+    assign trial[2]      = !phase[3] & phase[2];
+    assign trial[1]      = !phase[2] & phase[1];
+    assign trial[0]      = !phase[1] & phase[0];
+    assign opens         = {1'b0, trial[7:1]};
+    assign decides       = {trial[7:1], 1'b0};
+
+    // Register each decision and set the next trial
+    // Bit 7 is set at R1 so that at R2 only the strobe delay decides when
+    // the MSB trial closes.
+    always_ff @(posedge clk_buf)
+        if (idle_or_first) result <= 8'h80;
+        else               result <= opens | (decides & {8{!above}}) | (~decides & result);
+
+    // Load the code at R10
+    // Bit 0 comes from the comparator latch, which holds until the next strobe.
+    sky130_fd_sc_hd__dlclkp_1 data_clock_gate (.CLK(clk_buf), .GATE(trial[0]), .GCLK(data_clk));
+
+    always_ff @(posedge data_clk or negedge reset_n)
+        if (!reset_n) data <= '0;
+        else          data <= {result[7:1], !above};
+
+    // Open the top plate at F1
+    always_ff @(negedge clk_buf or negedge reset_n)
+        if (!reset_n) hold_top <= 1'b0;
+        else          hold_top <= converting;
+
+    // Delay the closing edges
+    sar_ctrl_delay strobe_delay (.in(strobe), .out(strobe_late));
+    sar_ctrl_delay hold_delay (.in(hold_top), .out(hold_late));
+
+    for (genvar index = 0; index < 8; index++) begin : gen_result_delay
+        sar_ctrl_delay result_delay (.in(result[index]), .out(result_late[index]));
+    end
+
+    // Drive the trial switches
+    // The ground gates take one inverter more than the vref gates, so the
+    // MSB's vref path never closes after the ground paths at R2.
+    sky130_fd_sc_hd__and2_2 trial_on_gate (.A(strobe), .B(strobe_late), .X(trial_on));
+    sky130_fd_sc_hd__inv_2 trial_off_gate (.A(trial_on), .Y(trial_off));
+    sky130_fd_sc_hd__inv_1 gnd_terminal_driver (.A(trial_off), .Y(gnd[8]));
+
+    sky130_fd_sc_hd__nand3_4 ref_msb_driver (.A(trial_on), .B(result[7]), .C(result_late[7]), .Y(ref_b[7]));
+    sky130_fd_sc_hd__nand3_2 ref_6_driver (.A(trial_on), .B(result[6]), .C(result_late[6]), .Y(ref_b[6]));
+    sky130_fd_sc_hd__nor3_2 gnd_msb_driver (.A(trial_off), .B(result[7]), .C(result_late[7]), .Y(gnd[7]));
+
+    for (genvar index = 0; index < 7; index++) begin : gen_bit_driver
+        if (index < 6) begin : gen_ref
+            sky130_fd_sc_hd__nand3_1 ref_driver (
+                .A(trial_on), .B(result[index]), .C(result_late[index]), .Y(ref_b[index])
+            );
+        end
+        sky130_fd_sc_hd__nor3_1 gnd_driver (
+            .A(trial_off), .B(result[index]), .C(result_late[index]), .Y(gnd[index])
+        );
+    end
+
+    // Drive the input and top-plate switches
+    sky130_fd_sc_hd__nor2_2 trk_driver (.A(strobe), .B(strobe_late), .Y(trk));
+    sky130_fd_sc_hd__or2_2 trk_b_driver (.A(strobe), .B(strobe_late), .X(trk_b));
+    sky130_fd_sc_hd__a21oi_2 tp_on_driver (.A1(converting), .A2(hold_top), .B1(strobe_late), .Y(tp_on));
+    sky130_fd_sc_hd__and2_1 tp_on_b_driver (.A(converting), .B(hold_late), .X(tp_on_b));
+
+    // Strobe the comparator while clk is low
+    sky130_fd_sc_hd__nor2_2 cmp_clk_driver (.A(clk_buf), .B(strobe_n), .Y(cmp_clk));
+endmodule
+
+module sar_ctrl_delay #(
+    parameter int STAGES = 3
+) (
+    input  logic in,
+    output logic out
+);
+    logic [STAGES:0] tap;
+
+    assign tap[0] = in;
+    for (genvar stage = 0; stage < STAGES; stage++) begin : gen_stage
+        sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(tap[stage]), .X(tap[stage + 1]));
+    end
+    assign out = tap[STAGES];
+endmodule
