@@ -33,7 +33,7 @@ signoff: netlists
 
 check: netlists test signoff
 
-netlists: preflight $(NETLISTS)
+netlists: preflight $(NETLISTS) benches/timepoints.inc
 
 preflight:
 	@$(PYTHON) -m whisar.preflight
@@ -41,6 +41,10 @@ preflight:
 # Type out the array schematic
 xschem/cap_array.sch: xschem/gen_cap_array.py
 	$(PYTHON) xschem/gen_cap_array.py > $@.tmp && mv $@.tmp $@
+
+# Type out the solver's timepoint source
+benches/timepoints.inc: whisar/timepoints.py
+	$(PYTHON) -m whisar.timepoints > $@.tmp && mv $@.tmp $@
 
 # Netlist one leaf cell
 $(BUILD)/spice/%.spice: xschem/%.sch xschem/%.sym xschemrc

@@ -36,11 +36,19 @@ cdata1 data1 0 5f
 cdata0 data0 0 5f
 cdone done 0 5f
 
+* Solver settings
+* The kit cells' internal nodes carry only gate capacitance, and with longer
+* steps through a clock edge the solver lands on a flipped latch without
+* cause. The timepoint source keeps the steps short where the logic switches.
+.include benches/timepoints.inc
+.option klu
+
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 xadc.top
-tran 2n 15u 0 5n
+tran 1n 13.8u 0 5n
 let top = v(xadc.top)
 wrdata convert.dat done data7 data6 data5 data4 data3 data2 data1 data0 top
 .endc

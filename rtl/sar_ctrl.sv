@@ -22,7 +22,7 @@ module sar_ctrl (
     logic [4:0] phase;
     logic [7:0] trial, opens, decides;
     logic       idle_or_first, converting, strobe, strobe_n;
-    logic [7:0] result, result_late;
+    logic [7:0] result, result_early, result_late;
     logic       data_clk;
     logic       hold_top, hold_late, strobe_late;
     logic       trial_on, trial_off;
@@ -89,28 +89,34 @@ module sar_ctrl (
         else          hold_top <= converting;
 
     // Delay the closing edges
-    sar_ctrl_delay strobe_delay (.in(strobe), .out(strobe_late));
-    sar_ctrl_delay hold_delay (.in(hold_top), .out(hold_late));
+    sar_ctrl_delay strobe_delay (.in(strobe), .early(), .out(strobe_late));
+    sar_ctrl_delay hold_delay (.in(hold_top), .early(), .out(hold_late));
 
     for (genvar index = 0; index < 8; index++) begin : gen_result_delay
-        sar_ctrl_delay result_delay (.in(result[index]), .out(result_late[index]));
+        sar_ctrl_delay result_delay (
+            .in(result[index]), .early(result_early[index]), .out(result_late[index])
+        );
     end
 
     // Drive the trial switches
     // The ground gates take one inverter more than the vref gates, so the
-    // MSB's vref path never closes after the ground paths at R2.
+    // MSB's vref path never closes after the ground paths at R2. From R3 on,
+    // a bit that is set closes its vref path one delay stage after its ground
+    // path opens, and a dropped bit closes its ground path three stages after
+    // its vref path opens. The set bit then leads, so the top plate rises
+    // before it falls and never dips below ground.
     sky130_fd_sc_hd__and2_2 trial_on_gate (.A(strobe), .B(strobe_late), .X(trial_on));
     sky130_fd_sc_hd__inv_2 trial_off_gate (.A(trial_on), .Y(trial_off));
     sky130_fd_sc_hd__inv_1 gnd_terminal_driver (.A(trial_off), .Y(gnd[8]));
 
-    sky130_fd_sc_hd__nand3_4 ref_msb_driver (.A(trial_on), .B(result[7]), .C(result_late[7]), .Y(ref_b[7]));
-    sky130_fd_sc_hd__nand3_2 ref_6_driver (.A(trial_on), .B(result[6]), .C(result_late[6]), .Y(ref_b[6]));
+    sky130_fd_sc_hd__nand3_4 ref_msb_driver (.A(trial_on), .B(result[7]), .C(result_early[7]), .Y(ref_b[7]));
+    sky130_fd_sc_hd__nand3_2 ref_6_driver (.A(trial_on), .B(result[6]), .C(result_early[6]), .Y(ref_b[6]));
     sky130_fd_sc_hd__nor3_2 gnd_msb_driver (.A(trial_off), .B(result[7]), .C(result_late[7]), .Y(gnd[7]));
 
     for (genvar index = 0; index < 7; index++) begin : gen_bit_driver
         if (index < 6) begin : gen_ref
             sky130_fd_sc_hd__nand3_1 ref_driver (
-                .A(trial_on), .B(result[index]), .C(result_late[index]), .Y(ref_b[index])
+                .A(trial_on), .B(result[index]), .C(result_early[index]), .Y(ref_b[index])
             );
         end
         sky130_fd_sc_hd__nor3_1 gnd_driver (
@@ -132,6 +138,7 @@ module sar_ctrl_delay #(
     parameter int STAGES = 3
 ) (
     input  logic in,
+    output logic early,
     output logic out
 );
     logic [STAGES:0] tap;
@@ -140,5 +147,6 @@ module sar_ctrl_delay #(
     for (genvar stage = 0; stage < STAGES; stage++) begin : gen_stage
         sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(tap[stage]), .X(tap[stage + 1]));
     end
+    assign early = tap[1];
     assign out = tap[STAGES];
 endmodule
