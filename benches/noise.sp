@@ -53,12 +53,16 @@ let half = v(vdd)/2
 set vlatch = $&vlatch
 set half = $&half
 set lsb = $&half
-echo "integration ends when lp and ln reach $vlatch V"
+echo "integration ends when lp or ln reaches $vlatch V"
 tran 5p 40n 0 5p
-meas tran tint trig v(clk_t) val=$half rise=1 targ v(xtiming.lp) val=$vlatch fall=1
+* With equal inputs either side can win, so the lower of lp and ln is timed.
+let lower = (v(xtiming.lp) + v(xtiming.ln))/2 - abs(v(xtiming.lp) - v(xtiming.ln))/2
+meas tran tint trig v(clk_t) val=$half rise=1 targ lower val=$vlatch fall=1
 set tint = $&tint
 
 * input-referred density at the start of integration
+* Under the .save list above, noise saves no spectra, so it saves all.
+save all
 noise v(sense_p,sense_n) vnoise dec 20 1k 100g
 setplot noise1
 let f = real(frequency)

@@ -12,16 +12,16 @@ rinput input vin 10k
 
 * Front end as the converter wires it
 xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt cap_array
-xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd 0 bp_switch wn=8 wp=24 wtn=4 wtp=4
-xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=2 wp=6 wtn=2 wtp=2
+xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd 0 bp_switch wn=4 wp=38 wtn=4 wtp=4
+xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=2 wp=9.4 wtn=2 wtp=2
 * Bits 5 to bt only go to ground in the MSB trial, so they share bit 6's gates.
-xbp5 b5 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=1 wp=3 wtn=1 wtp=1
-xbp4 b4 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.5 wp=1.5 wtn=0.5 wtp=0.5
-xbp3 b3 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp2 b2 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp1 b1 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp0 b0 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbpt bt vin vref trk trk_b vdd gnd6 vdd 0 bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
+xbp5 b5 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=1 wp=4.7 wtn=1 wtp=1
+xbp4 b4 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.5 wp=2.35 wtn=0.5 wtp=0.5
+xbp3 b3 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp2 b2 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp1 b1 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp0 b0 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbpt bt vin vref trk trk_b vdd gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
 xreset_top top vcm tp_on tp_on_b 0 tp_switch
 xreset_hold hold vcm tp_on tp_on_b 0 tp_switch
 xhold hold vref vdd 0 cap_hold

@@ -36,11 +36,16 @@ cdata1 data1 0 5f
 cdata0 data0 0 5f
 cdone done 0 5f
 
+* Solver settings, as in the convert bench
+.include benches/timepoints.inc
+.option klu
+
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save done supply reference common i(vsupply) i(vreference) i(vcommon)
-tran 2n 48u 0 5n
+tran 1n 44u 0 5n
 let p_vdd = -v(supply) * i(vsupply)
 let p_vref = -v(reference) * i(vreference)
 let p_vcm = -v(common) * i(vcommon)

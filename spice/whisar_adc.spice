@@ -6,18 +6,26 @@
 xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt cap_array
 
 * Bottom-plate switches, widths per bit
-* Bit 7 has wn = 8 and wp = 24 so that its vref path is stronger than the
-* 5.6 um ground path of bits 6 to bt, and its P and N paths match.
-xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=8 wp=24 wtn=4 wtp=4
-xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn=2 wp=6 wtn=2 wtp=2
-xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn=1 wp=3 wtn=1 wtp=1
-xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn=0.5 wp=1.5 wtn=0.5 wtp=0.5
-xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
-xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
+* Widths scale with each bit's capacitance, so every bottom plate settles with
+* one time constant and the top plate moves monotonically between trial levels.
+* A faster bit would drag the other plates and the top plate past their final
+* levels. wp = 4.7 wn of HVT PMOS matches each bit's vref path to its ground
+* path, about 100 Ohm for bits 6 to bt together at tt. Bits 3 to bt sit at the
+* 0.42 um minimum. Bit 7's PMOS alone is wider. At the MSB trial its vref path
+* must conduct more than the ground paths of bits 6 to bt together, or the top
+* plate falls below its final level, which is near ground for inputs near vref.
+* At ss_cold, 38 um give 164 Ohm against 193 Ohm (32 um would only match). Its
+* NMOS stays scaled, so a dropped bit 7 never outruns the other plates.
+xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=4 wp=38 wtn=4 wtp=4
+xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn=2 wp=9.4 wtn=2 wtp=2
+xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn=1 wp=4.7 wtn=1 wtp=1
+xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn=0.5 wp=2.35 wtn=0.5 wtp=0.5
+xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
 * The terminating unit never goes to vref, so its PMOS gate is tied off.
-xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn=0.42 wp=1.26 wtn=0.42 wtp=0.42
+xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
 
 * Top-plate and hold-node reset
 xreset_top top vcm tp_on tp_on_b vss tp_switch

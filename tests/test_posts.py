@@ -50,20 +50,21 @@ def test_convert_without_input_parameter_fails(tmp_path, monkeypatch, capsys):
     assert convert_post.main() == 1
 
 
-def power_table(vdd_power, vref_power, codes=(1, 2, 3, 4)):
+def power_table(vdd_power, vref_power, vcm_power=0.0, codes=(1, 2, 3, 4)):
     table = conversion_table(list(codes))
     count = len(table["time"])
     table["p_vdd"] = [vdd_power] * count
     table["p_vref"] = [vref_power] * count
-    table["p_vcm"] = [0.0] * count
+    table["p_vcm"] = [vcm_power] * count
     return table
 
 
-def test_power_sums_vdd_and_vref():
-    figures = dict(power_post.figures(power_table(3e-6, 1e-6), 1.8))
-    print(f"power: {figures['power_uw']} uW from 3 + 1")
-    assert figures["power_uw"] == pytest.approx(4.0)
+def test_power_sums_every_source():
+    figures = dict(power_post.figures(power_table(3e-6, 1e-6, 0.5e-6), 1.8))
+    print(f"power: {figures['power_uw']} uW from 3 + 1 + 0.5")
+    assert figures["power_uw"] == pytest.approx(4.5)
     assert figures["power_vref_uw"] == pytest.approx(1.0)
+    assert figures["power_vcm_uw"] == pytest.approx(0.5)
     assert figures["window_us"] == pytest.approx(30.0)
 
 

@@ -11,7 +11,7 @@ CONVERSIONS = 4
 
 
 def figures(table, vdd):
-    """Power from vdd and vref, averaged from the first done to the last of four."""
+    """Power from vdd, vref and vcm, averaged from the first done to the last of four."""
     time = column(table, "time")
     edges = rising_edges(time, column(table, "done"), vdd / 2)
     if len(edges) < CONVERSIONS:
@@ -21,7 +21,7 @@ def figures(table, vdd):
     reference = average_power(time, [column(table, "p_vref")], start, stop)
     common = average_power(time, [column(table, "p_vcm")], start, stop)
     return [
-        ("power_uw", (supply + reference) * 1e6),
+        ("power_uw", (supply + reference + common) * 1e6),
         ("power_vdd_uw", supply * 1e6),
         ("power_vref_uw", reference * 1e6),
         ("power_vcm_uw", common * 1e6),

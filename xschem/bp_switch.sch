@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l_mtp_s sig_type=std_logic lab=bot}
 T {Input gate P. LVT for the same reason,
 L = 0.35 is the kit minimum for
 pfet_01v8_lvt.} 60 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MP
 W=\{wp\}
 L=0.15
 nf=1
@@ -70,19 +70,24 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 1 {name=l_mp_t sig_type=std_logic lab=vref}
 C {lab_pin.sym} 380 0 0 0 {name=l_mp_g sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} 420 0 0 1 {name=l_mp_b sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l_mp_s sig_type=std_logic lab=bot}
-T {Trial switch to vref. wp = 3 wn gives the
-N switch's on-resistance, so the array's
-series resistance does not depend on
-the code. Bit 7 takes 24 so its vref path
-is no weaker than the ground path of
-bits 6 to 0 and bt (5.6 um of N).} 460 -60 0 0 0.3 0.3 {}
+T {Trial switch to vref. HVT because a
+standard PMOS at L = 0.15 leaks 54 nA/um
+at ff_hot, which through the 10 kOhm
+source lifts the sampled input by 3 LSB;
+HVT leaks 0.09 nA/um. wp = 4.7 wn gives
+the N switch's on-resistance, so the
+array's series resistance does not
+depend on the code, and a bit settles
+with the same time constant whichever
+way it goes. Bit 7 alone takes a wider
+PMOS, set in the level above.} 460 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN
 W=\{wn\}
 L=0.15

@@ -1,0 +1,82 @@
+# whisar
+
+whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housekeeping inputs such as a battery or a supply. It samples the input on the bottom plates of a binary array of 256 MIM units while the top plate is held at vcm, then finds the code in eight bit trials, one a clock. A StrongARM comparator compares the top plate with a hold capacitor that matches it, so kickback and charge injection are common mode. The control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. It converts at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and is designed to draw under 10 µW.
+
+```
+ vin ─[10 kΩ]─┐     vref ─[100 Ω]─┐
+         ┌────┴───────────────────┴─┐  b7..b0, bt  ┌───────────┐  top
+         │ bp_switch × 9            ├──────────────┤ cap_array ├──────┬──────────────────────┐
+         │ TG to vin, P to vref,    │              │ 256 units │  ┌───┴───────┐      ┌──────┴─────┐
+         │ N to ground              │              └───────────┘  │ tp_switch ├─ vcm │ inp        │
+         └────▲─────────────────────┘                             └───────────┘      │ comparator ├─ above ─┐
+              │                                   ┌────────────┐  ┌───────────┐      │ StrongARM  │         │
+              │                                   │ cap_hold   ├──┤ tp_switch ├─ vcm │ + SR latch │         │
+              │                                   │ hold, vref │  └───┬───────┘      │            │         │
+              │                                   └────────────┘      └──────────────┤ inn        │         │
+              │                                                          hold        └─────▲──────┘         │
+              │ trk, trk_b, ref_b[7:0], gnd[8:0]          tp_on, tp_on_b                   │ cmp_clk        │
+         ┌────┴────────────────────────────────────────────────────────────────────────────┴────────┐       │
+         │ sar_ctrl: SystemVerilog synthesised to sky130_fd_sc_hd, simulated as the kit's cells     │◄──────┘
+         └────▲────────▲────────▲──────────────────────────────────────────▲─────────────▲──────────┘
+             clk     rst_n    start                                    data[7:0]        done
+```
+
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads, in ngspice. None comes from a drawn or extracted layout yet, and the real-number model does not exist yet. The run that made each figure is named beside it.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| codes_typical: code error at tt | ±1 LSB | 0 LSB at 1.5, 64.5, 127.5, 128.5 and 254.5 LSB (codes 1, 64, 127, 128, 254) | `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=1.5,64.5,128.5,254.5` and `make sim`, 2026-12-24 |
+| top_plate_floor: lowest top plate | at least 0 V | 0.017 V at 254.5 LSB, tt | the same runs |
+| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.12 LSB at tt | `signoff sim signoff/whisar.toml offset --corner tt --samples 0`, 2026-12-24 |
+| comparator_noise: input-referred noise | at most 0.25 LSB | 0.036 LSB at tt, an estimate from .noise | `signoff sim signoff/whisar.toml noise --corner tt`, 2026-12-24 |
+| power_typical: supply power at tt | at most 10 µW | POWER_FIGURE | `signoff sim signoff/whisar.toml power --corner tt`, 2026-12-24 |
+
+The whole set of rows, at every corner and with mismatch samples, runs in CI. Its last report is in `build/signoff/whisar/`, and every row that is not met stands in `signoff/pending` with its figure.
+
+One conversion at tt takes about 85 s of CPU on one thread (`make sim`, 2026-12-24). A whole CI run took CI_TIME.
+
+## Setting up
+
+You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+To run one conversion at the typical corner on a fresh machine:
+
+```
+bash .ci/install && make sim
+```
+
+To build every netlist, pass the tests and run the sign-off:
+
+```
+bash .ci/install && make check
+```
+
+`make sim SIM_INPUT=64.5` converts another input, in LSB. `make check` is the test command that CI runs.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells as schematics, and the generator of the capacitor array |
+| spice | whisar_adc, the hand-written level above the leaves |
+| rtl, flow | sar_ctrl and its synthesis to kit cells |
+| benches | the ngspice decks that signoff runs, and the generated timepoint source |
+| whisar | measurement code for the benches, the netlist writer and the preflight check |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | the design review table and the notes on design failures |
+| tests | pytest tests of the measurement code, with their inputs in tests/cases |
+
+## Benches
+
+Each bench feeds vin through 10 kΩ, vref through 100 Ω, vcm through 1 kΩ, clk with 5 ns edges through 50 Ω and vdd through 1 Ω, and holds rst_n low until 1.25 µs.
+
+| Bench | What it does | Prints |
+|---|---|---|
+| convert | one conversion of vin_lsb | code, code_error_lsb, top_min_v, top_max_v |
+| power | four conversions of a ramp, power over the last three | power_uw, and each source's share |
+| offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial | offset_lsb, repeat_delta_uv |
+| noise | .noise at the start of the comparator's integration, weighted by its measured integration time | noise_lsb |
+
+The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the solver's steps at 0.25 ns or less for 6 ns after every clock edge. Without it, the solver flips the kit cells' latches through a clock edge, as `doc/failures.rst` describes.
