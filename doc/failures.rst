@@ -19,7 +19,33 @@ With the fix above, 127.5 LSB converted correctly, but the top plate dipped to -
 
 Cause: at R3 bit 7 is dropped and bit 6 is set. Both switched after the same three delay stages, and bit 7's ground path, with twice the capacitance on a stronger NMOS, pulled the top plate down by vref/2 before bit 6's PMOS had lifted it by vref/4.
 
-Fix: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (``result_early`` and ``result_late`` in sar_ctrl). The top plate rises first and then falls. The lowest top plate at tt is now 0.090 V at 127.5 LSB and 0.017 V at 254.5 LSB. The other extreme is not fixed: at 1.5 LSB the top plate peaks at 2.38 V for a few nanoseconds after R2, where bit 7's vref path leads the ground paths on purpose. The design review lists it as open.
+Fix, first step: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (``result_early`` and ``result_late`` in sar_ctrl). At tt the lowest top plate rose to 0.090 V at 127.5 LSB, but at ss_cold it was still -0.034 V (``signoff sim ... convert --corner ss_cold``).
+
+Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first.
+
+Fix, second step: every bit's switches now scale with its capacitance (wn = 4 um for bit 7), so the top plate moves monotonically towards each trial level. The lowest top plate at 127.5 LSB became 0.43 V at tt and 0.26 V at ss_cold.
+
+Cause, third step: at 254.5 LSB the top plate then dipped to -0.026 V at tt and -0.099 V at ss_cold, at R2. Near full scale the MSB trial's final level is only about 0.03 V, and the top plate starts from the conductance-weighted mean of the bit targets, not the capacitance-weighted one. With scaled widths bit 7's vref path carried 42% of the conductance against 50% of the capacitance.
+
+Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path conducts more than the ground paths of bits 6 to bt together at every corner. The lowest top plate at 254.5 LSB is now 0.025 V at tt, 0.014 V at ss_cold and 0.031 V at ff_hot (``signoff sim ... convert`` at each corner). The other extreme is not fixed: at 1.5 LSB the top plate peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds after R2 and R3. The design review lists it as open.
+
+Sampled input lifted by PMOS leakage at ff_hot
+----------------------------------------------
+
+At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV.
+
+Cause: the vref switches were standard PMOS at L = 0.15 um, which leak 54 nA/um at ff_hot with the input near ground. About 2 uA from 55 um of PMOS flowed through the 10 kOhm source and lifted the sampled voltage by 22 mV, nearly 3 LSB.
+
+Fix: the vref switches are pfet_01v8_hvt, which leaks 0.09 nA/um there for 14% more on-resistance at tt, and every PMOS width was raised to 4.7 times its NMOS. 1.5 LSB and 16.5 LSB now read 1 and 16 at ff_hot, and the flip point without mismatch at ff_hot moved from -0.32 LSB to 0.02 LSB.
+
+Noise bench could not time the integration at ss_cold
+-----------------------------------------------------
+
+The noise run at ss_cold failed with "tint equals what?" (``signoff sim ... noise``).
+
+Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell.
+
+Fix: the bench times the lower of lp and ln. The estimate at ss_cold is now 0.016 LSB.
 
 Noise bench saved no spectra
 ----------------------------

@@ -27,15 +27,18 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| codes_typical: code error at tt | ±1 LSB | 0 LSB at 1.5, 64.5, 127.5, 128.5 and 254.5 LSB (codes 1, 64, 127, 128, 254) | `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=1.5,64.5,128.5,254.5` and `make sim`, 2026-12-24 |
-| top_plate_floor: lowest top plate | at least 0 V | 0.017 V at 254.5 LSB, tt | the same runs |
-| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.12 LSB at tt | `signoff sim signoff/whisar.toml offset --corner tt --samples 0`, 2026-12-24 |
-| comparator_noise: input-referred noise | at most 0.25 LSB | 0.036 LSB at tt, an estimate from .noise | `signoff sim signoff/whisar.toml noise --corner tt`, 2026-12-24 |
-| power_typical: supply power at tt | at most 10 µW | POWER_FIGURE | `signoff sim signoff/whisar.toml power --corner tt`, 2026-12-24 |
+| codes_typical: code error at tt | ±1 LSB | 0 LSB at 1.5, 127.5, 128.5 and 254.5 LSB | `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=1.5,127.5,254.5` and `make sim`, 2026-12-24 |
+| codes_corners: code error at every corner | ±2 LSB | 0 LSB at 1.5 and 254.5 LSB at ss_cold, and at 1.5, 16.5 and 254.5 LSB at ff_hot | `signoff sim signoff/whisar.toml convert --corner ss_cold` and `--corner ff_hot`, 2026-12-24 |
+| top_plate_floor: lowest top plate | at least 0 V | 0.014 V at ss_cold, 0.025 V at tt and 0.031 V at ff_hot, each at 254.5 LSB | the same runs |
+| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.07 LSB at tt, 0.12 LSB at ss_cold, 0.02 LSB at ff_hot | `signoff sim signoff/whisar.toml offset --samples 0`, 2026-12-24 |
+| comparator_offset: offset sigma, 30 samples at 1.62 V | at most 1 LSB | 0.40 LSB at tt | `signoff sim signoff/whisar.toml offset --corner tt`, 2026-12-24 |
+| offset_repeat: repeated first trial | at most 1 µV | 0 µV in all 30 samples at tt | the same run |
+| comparator_noise: input-referred noise | at most 0.25 LSB rms | 0.036 LSB at tt, 0.016 LSB at ss_cold, 0.047 LSB at ff_hot, estimates from .noise | `signoff sim signoff/whisar.toml noise`, 2026-12-24 |
+| power_typical and power_stretch: power at tt | at most 10 µW and 6 µW | 2.34 µW (vdd 1.23 µW, vref 1.25 µW, vcm −0.14 µW) | `signoff sim signoff/whisar.toml power --corner tt`, 2026-12-24 |
 
 The whole set of rows, at every corner and with mismatch samples, runs in CI. Its last report is in `build/signoff/whisar/`, and every row that is not met stands in `signoff/pending` with its figure.
 
-One conversion at tt takes about 85 s of CPU on one thread (`make sim`, 2026-12-24). A whole CI run took CI_TIME.
+One conversion at tt takes 85 s to 107 s of CPU on one thread (`make sim`, 2026-12-24, the higher figure with another simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly. A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. A whole CI run took CI_TIME.
 
 ## Setting up
 
@@ -53,7 +56,7 @@ To build every netlist, pass the tests and run the sign-off:
 bash .ci/install && make check
 ```
 
-`make sim SIM_INPUT=64.5` converts another input, in LSB. `make check` is the test command that CI runs.
+`make sim SIM_INPUT=64.5` converts another input, in LSB. It prints every row that the convert bench feeds, and exits with an error while one of them is missed or not measured, which model_agreement is until the model exists. `make check` is the test command that CI runs.
 
 ## Layout of the project
 
