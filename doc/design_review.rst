@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and later its specification and plan were read again for a second set of cases. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI yet.
+The plan was reviewed before design, and later its specification and plan were read again for a second set of cases. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI yet. The figures quoted come from the schematic, in the runs that the README names.
 
 First review
 ------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it.
+Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. Every figure here comes from the schematic with estimated wire loads, simulated in ngspice.
 
 Kit-cell latches flipped by the solver
 --------------------------------------

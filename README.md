@@ -23,22 +23,24 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in ngspice. None comes from a drawn or extracted layout yet, and the real-number model does not exist yet. The run that made each figure is named beside it.
+Every figure below comes from the schematic, with estimated wire loads, in ngspice. None comes from a drawn or extracted layout yet, and the real-number model does not exist yet. All of them were made by one CI run, `signoff run signoff/whisar.toml` in a clean clone on 2026-12-24, which ended SIGNOFF OPEN.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| codes_typical: code error at tt | ±1 LSB | 0 LSB at 1.5, 127.5, 128.5 and 254.5 LSB | `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=1.5,127.5,254.5` and `make sim`, 2026-12-24 |
-| codes_corners: code error at every corner | ±2 LSB | 0 LSB at 1.5 and 254.5 LSB at ss_cold, and at 1.5, 16.5 and 254.5 LSB at ff_hot | `signoff sim signoff/whisar.toml convert --corner ss_cold` and `--corner ff_hot`, 2026-12-24 |
-| top_plate_floor: lowest top plate | at least 0 V | 0.014 V at ss_cold, 0.025 V at tt and 0.031 V at ff_hot, each at 254.5 LSB | the same runs |
-| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.07 LSB at tt, 0.12 LSB at ss_cold, 0.02 LSB at ff_hot | `signoff sim signoff/whisar.toml offset --samples 0`, 2026-12-24 |
-| comparator_offset: offset sigma, 30 samples at 1.62 V | at most 1 LSB | 0.40 LSB at tt | `signoff sim signoff/whisar.toml offset --corner tt`, 2026-12-24 |
-| offset_repeat: repeated first trial | at most 1 µV | 0 µV in all 30 samples at tt | the same run |
-| comparator_noise: input-referred noise | at most 0.25 LSB rms | 0.036 LSB at tt, 0.016 LSB at ss_cold, 0.047 LSB at ff_hot, estimates from .noise | `signoff sim signoff/whisar.toml noise`, 2026-12-24 |
-| power_typical and power_stretch: power at tt | at most 10 µW and 6 µW | 2.34 µW (vdd 1.23 µW, vref 1.25 µW, vcm −0.14 µW) | `signoff sim signoff/whisar.toml power --corner tt`, 2026-12-24 |
+| Row | Limit | Figure |
+|---|---|---|
+| codes_typical: code error, 16 inputs at tt | ±1 LSB | 0 LSB at every input |
+| codes_corners: code error, 16 inputs at tt, ss_cold and ff_hot | ±2 LSB | 0 LSB at every input and corner |
+| top_plate_floor: lowest top plate, same 48 conversions | at least 0 V | 0.014 V (ss_cold, 254.5 LSB) |
+| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.07 LSB at tt, 0.12 LSB at ss_cold, 0.02 LSB at ff_hot |
+| comparator_offset: offset sigma, 30 samples at 1.62 V | at most 1 LSB | 0.40 LSB at tt |
+| offset_repeat: repeated first trial, same 30 samples | at most 1 µV | 0 µV in every sample |
+| comparator_noise: input-referred noise, an estimate from .noise | at most 0.25 LSB rms | 0.036 LSB at tt, 0.016 LSB at ss_cold, 0.047 LSB at ff_hot |
+| power_typical and power_stretch: power at tt | at most 10 µW and 6 µW | 2.34 µW (vdd 1.23 µW, vref 1.25 µW, vcm −0.14 µW) |
+| model_agreement, model_dnl, model_inl, model_sndr | see the limits file | not measured: the model is not built |
+| logic_bench, logic_reset and the five flow rows | see the limits file | not measured: not built |
 
-The whole set of rows, at every corner and with mismatch samples, runs in CI. Its last report is in `build/signoff/whisar/`, and every row that is not met stands in `signoff/pending` with its figure.
+Every row that is not met stands in `signoff/pending`, which CI prints. The drawn capacitor array and the four planted faults are not built either, and stand there too. The same 48 conversions put the top plate as high as 2.62 V (ff_hot, 1.5 LSB) for a few nanoseconds, which no row bounds and `doc/design_review.rst` lists as open.
 
-One conversion at tt takes 85 s to 107 s of CPU on one thread (`make sim`, 2026-12-24, the higher figure with another simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly. A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. A whole CI run took CI_TIME.
+One conversion at tt took 107 s of CPU on one thread (`make sim` at 127.5 LSB, 2026-12-24, with one other simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly. A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. The whole CI run above took 990 s on 8 cores (96 CPU minutes), of which the 48 conversions took most.
 
 ## Setting up
 
