@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and later its specification and plan were read again for a second set of cases. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI yet. The figures quoted come from the schematic, in the runs that the README names.
+The plan was reviewed before design, and later its specification and plan were read again for a second set of cases. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI yet. The figures in the failing cases were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from, and the run figures come from the schematic.
 
 First review
 ------------
@@ -127,14 +127,14 @@ Second review
      - Top plate below ground at the MSB trial
      - With vin near vref the top plate ends near 0.04 V after the MSB trial. If bit 7's vref path is weaker or later than the ground paths of bits 6 to bt, the top plate dips below ground, the reset switch conducts and codes near full scale read low.
      - serious
-     - Bit 7's vref path conducts more than the ground paths of bits 6 to bt together at every corner (38 um of HVT PMOS, 164 Ohm against 193 Ohm at ss_cold), and sar_ctrl closes it no later than the ground paths. Every other switch scales with its bit's capacitance, so no plate outruns the others, and from R3 on a set bit closes its vref path two delay stages before a dropped bit closes its ground path.
+     - Bit 7's vref path conducts more than the ground paths of bits 6 to bt together at every corner (38 um of HVT PMOS, 164 Ohm against 193 Ohm at ss_cold, from DC operating points of the switch devices alone), and sar_ctrl closes it no later than the ground paths. Every other switch scales with its bit's capacitance, so no plate outruns the others, and from R3 on a set bit closes its vref path two delay stages before a dropped bit closes its ground path.
      - top_plate_floor: the lowest top-plate voltage of every convert run must stay at or above vss.
      - yes
    * - 15
      - Kickback not common mode behind the switches
      - The array sits behind its switch resistance and the hold capacitor did not, so a 20 fC kick moves the two inputs differently, by up to 1.1 LSB, and by a code-dependent amount.
      - serious
-     - The hold capacitor sits behind an always-on 9 um NMOS of 100 Ohm, against 102 Ohm for the array's ground switches in parallel at tt, and each bit's PMOS and NMOS have about equal resistance so that the array's resistance barely depends on the code. Bit 7's wider PMOS is the exception: with bit 7 at vref the array's resistance falls to about 77 Ohm, which moves a 20 fC kick by about 0.5 mV (0.07 LSB).
+     - The hold capacitor sits behind an always-on 9 um NMOS of 100 Ohm, against 102 Ohm for the array's ground switches in parallel at tt (DC operating points of the devices alone), and each bit's PMOS and NMOS have about equal resistance so that the array's resistance barely depends on the code. Bit 7's wider PMOS is the exception: with bit 7 at vref the array's resistance falls to about 77 Ohm, which moves a 20 fC kick by about 0.5 mV (0.07 LSB), a hand calculation from those resistances.
      - offset_systematic, and codes_typical.
      - yes
    * - 16
@@ -168,9 +168,9 @@ Open after the first design
      - Runs
    * - 18
      - Top plate above vdd after the MSB trial
-     - Near zero input the top plate settles near vdd after R2, and because bit 7's vref path leads it peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds (``signoff sim ... convert`` at 1.5 LSB). The reset switch then sees up to 2.6 V from drain to gate, beyond the 1.8 V devices' rating, once a conversion.
+     - Near zero input the top plate settles near vdd after R2, and because bit 7's vref path leads it peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds (convert at 1.5 LSB on the schematic, in the CI run that the README names). The reset switch then sees up to 2.6 V from drain to gate, beyond the 1.8 V devices' rating, once a conversion.
      - minor
-     - Not fixed. Closing the ground paths together with bit 7's vref path, instead of one gate later, would bound the peak by the conductance share alone (about 1.9 V at tt).
+     - Not fixed. Closing the ground paths together with bit 7's vref path, instead of one gate later, would bound the peak by the conductance share alone (about 1.9 V at tt, a hand calculation, not simulated).
      - convert prints top_max_v. No row bounds it yet.
      - no
 

@@ -1,16 +1,16 @@
 Design failures
 ===============
 
-Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. Every figure here comes from the schematic with estimated wire loads, simulated in ngspice.
+Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. Every figure here comes from the schematic with estimated wire loads, simulated in ngspice, except the single-device figures, which come from DC operating points of kit devices alone. A hand-run copy is a copy of the project's deck at that corner, edited to write more waveforms or to change one setting, run once with ngspice and not kept in the project.
 
 Kit-cell latches flipped by the solver
 --------------------------------------
 
-The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and runs of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
+The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and hand-run copies of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms of a hand-run copy showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
 
-Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion.
+Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion (a hand-run copy, with three other simulations beside it).
 
-Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB reads 127 in about 85 s of CPU. A run with breakpoints every 0.1 ns gave the same code and sequence.
+Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB read 127 in about 85 s of CPU (``make sim``). A hand-run copy with breakpoints every 0.1 ns gave the same code and sequence.
 
 Top plate below ground when a bit is dropped
 --------------------------------------------
@@ -21,29 +21,29 @@ Cause: at R3 bit 7 is dropped and bit 6 is set. Both switched after the same thr
 
 Fix, first step: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (``result_early`` and ``result_late`` in sar_ctrl). At tt the lowest top plate rose to 0.090 V at 127.5 LSB, but at ss_cold it was still -0.034 V (``signoff sim ... convert --corner ss_cold``).
 
-Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first.
+Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first (a hand-run copy of the ss_cold deck with the plates written out).
 
 Fix, second step: every bit's switches now scale with its capacitance (wn = 4 um for bit 7), so the top plate moves monotonically towards each trial level. The lowest top plate at 127.5 LSB became 0.43 V at tt and 0.26 V at ss_cold.
 
-Cause, third step: at 254.5 LSB the top plate then dipped to -0.026 V at tt and -0.099 V at ss_cold, at R2. Near full scale the MSB trial's final level is only about 0.03 V, and the top plate starts from the conductance-weighted mean of the bit targets, not the capacitance-weighted one. With scaled widths bit 7's vref path carried 42% of the conductance against 50% of the capacitance.
+Cause, third step: at 254.5 LSB the top plate then dipped to -0.026 V at tt and -0.099 V at ss_cold, at R2. Near full scale the MSB trial's final level is only about 0.03 V, and the top plate starts from the conductance-weighted mean of the bit targets, not the capacitance-weighted one. With scaled widths bit 7's vref path carried 42% of the conductance against 50% of the capacitance (DC operating points of the switch devices alone).
 
 Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path conducts more than the ground paths of bits 6 to bt together at every corner. The lowest top plate at 254.5 LSB is now 0.025 V at tt, 0.014 V at ss_cold and 0.031 V at ff_hot (``signoff sim ... convert`` at each corner). The other extreme is not fixed: at 1.5 LSB the top plate peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds after R2 and R3. The design review lists it as open.
 
 Sampled input lifted by PMOS leakage at ff_hot
 ----------------------------------------------
 
-At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV.
+At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV (a hand-run copy of the ff_hot deck with the plates written out).
 
-Cause: the vref switches were standard PMOS at L = 0.15 um, which leak 54 nA/um at ff_hot with the input near ground. About 2 uA from 55 um of PMOS flowed through the 10 kOhm source and lifted the sampled voltage by 22 mV, nearly 3 LSB.
+Cause: the vref switches were standard PMOS at L = 0.15 um, which leak 54 nA/um at ff_hot with the input near ground (DC operating point of one device). About 2 uA from 55 um of PMOS flowed through the 10 kOhm source and lifted the sampled voltage by 22 mV, nearly 3 LSB.
 
-Fix: the vref switches are pfet_01v8_hvt, which leaks 0.09 nA/um there for 14% more on-resistance at tt, and every PMOS width was raised to 4.7 times its NMOS. 1.5 LSB and 16.5 LSB now read 1 and 16 at ff_hot, and the flip point without mismatch at ff_hot moved from -0.32 LSB to 0.02 LSB.
+Fix: the vref switches are pfet_01v8_hvt, which leaks 0.09 nA/um there for 14% more on-resistance at tt, and every PMOS width was raised to 4.7 times its NMOS. 1.5 LSB and 16.5 LSB now read 1 and 16 at ff_hot, and the flip point without mismatch at ff_hot moved from -0.32 LSB to 0.02 LSB (``signoff sim ... offset --samples 0`` before and after).
 
 Noise bench could not time the integration at ss_cold
 -----------------------------------------------------
 
 The noise run at ss_cold failed with "tint equals what?" (``signoff sim ... noise``).
 
-Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell.
+Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell (a hand-run copy of the noise deck).
 
 Fix: the bench times the lower of lp and ln. The estimate at ss_cold is now 0.016 LSB.
 

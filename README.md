@@ -40,7 +40,7 @@ Every figure below comes from the schematic, with estimated wire loads, in ngspi
 
 Every row that is not met stands in `signoff/pending`, which CI prints. The drawn capacitor array and the four planted faults are not built either, and stand there too. The same 48 conversions put the top plate as high as 2.62 V (ff_hot, 1.5 LSB) for a few nanoseconds, which no row bounds and `doc/design_review.rst` lists as open.
 
-One conversion at tt took 107 s of CPU on one thread (`make sim` at 127.5 LSB, 2026-12-24, with one other simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly. A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. The whole CI run above took 990 s on 8 cores (96 CPU minutes), of which the 48 conversions took most.
+One conversion at tt took 107 s of CPU on one thread (`make sim` at 127.5 LSB, 2026-12-24, with one other simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly (a hand-run copy of the deck, with three other simulations beside it). A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. The whole CI run above took 990 s on 8 cores (96 CPU minutes), of which the 48 conversions took most.
 
 ## Setting up
 
