@@ -1,5 +1,6 @@
 * whisar convert: one conversion of vin_lsb at one corner
 
+.include spice/whisar_frontend.spice
 .include spice/whisar_adc.spice
 
 * Supplies and references through their source impedances
@@ -47,10 +48,15 @@ cdone done 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save done data7 data6 data5 data4 data3 data2 data1 data0 xadc.top
-tran 1n 13.8u 0 5n
-let top = v(xadc.top)
-wrdata convert.dat done data7 data6 data5 data4 data3 data2 data1 data0 top
+save done data7 data6 data5 data4 data3 data2 data1 data0 vdd xadc.xfront.top xadc.xfront.hold
+save xadc.xfront.b7 xadc.xfront.b6 xadc.xfront.b5 xadc.xfront.b4 xadc.xfront.b3
+save xadc.xfront.b2 xadc.xfront.b1 xadc.xfront.b0 xadc.xfront.bt
+tran 1n 13.8u 0 20n
+let top = v(xadc.xfront.top)
+let hold = v(xadc.xfront.hold)
+wrdata convert.dat done data7 data6 data5 data4 data3 data2 data1 data0 vdd top hold
++ xadc.xfront.b7 xadc.xfront.b6 xadc.xfront.b5 xadc.xfront.b4 xadc.xfront.b3
++ xadc.xfront.b2 xadc.xfront.b1 xadc.xfront.b0 xadc.xfront.bt
 .endc
 
 .end

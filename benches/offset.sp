@@ -1,5 +1,7 @@
 * whisar offset: flip point of the MSB decision on the front end
 
+.include spice/whisar_frontend.spice
+
 * Supplies and references through their source impedances
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -11,35 +13,9 @@ vinput input 0 {vdd/2}
 rinput input vin 10k
 
 * Front end as the converter wires it
-xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt cap_array
-xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd 0 bp_switch wn=4 wp=38 wtn=4 wtp=4
-xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=2 wp=9.4 wtn=2 wtp=2
 * Bits 5 to bt only go to ground in the MSB trial, so they share bit 6's gates.
-xbp5 b5 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=1 wp=4.7 wtn=1 wtp=1
-xbp4 b4 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.5 wp=2.35 wtn=0.5 wtp=0.5
-xbp3 b3 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp2 b2 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp1 b1 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp0 b0 vin vref trk trk_b ref_b6 gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbpt bt vin vref trk trk_b vdd gnd6 vdd 0 bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xreset_top top vcm tp_on tp_on_b 0 tp_switch
-xreset_hold hold vcm tp_on tp_on_b 0 tp_switch
-xhold hold vref vdd 0 cap_hold
-xcomparator top hold cmp_clk above above_b vdd 0 comparator
-
-* Estimated wire loads, as in the top level
-cwire_top top 0 80f
-cwire_hold hold 0 20f
-cwire_b7 b7 0 138f
-cwire_b6 b6 0 74f
-cwire_b5 b5 0 42f
-cwire_b4 b4 0 26f
-cwire_b3 b3 0 18f
-cwire_b2 b2 0 14f
-cwire_b1 b1 0 12f
-cwire_b0 b0 0 11f
-cwire_bt bt 0 11f
-cwire_above above 0 10f
+xfront vdd 0 vref vcm vin trk trk_b ref_b7 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6
++ gnd6 gnd7 gnd6 gnd6 gnd6 gnd6 gnd6 gnd6 gnd6 tp_on tp_on_b cmp_clk above above_b whisar_frontend
 
 * Comparator output load: one flip-flop input
 cload above 0 2f
@@ -65,7 +41,7 @@ vstrobe strobe_source 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rstrobe strobe_source cmp_clk 200
 
 .control
-save above top
+save above xfront.top
 let vdd_value = @vsupply[dc]
 let lsb = vdd_value / 256
 let low = vdd_value / 2 - 32 * lsb
@@ -79,7 +55,7 @@ while step < 12
   alter vinput dc = middle
   tran 1n 2.9u 0 5n
   meas tran decision find v(above) at=2.89u
-  meas tran top_at_strobe find v(top) at=2.49u
+  meas tran top_at_strobe find v(xfront.top) at=2.49u
   set decided = "$&decision"
   set top_value = "$&top_at_strobe"
   setplot const
@@ -98,7 +74,7 @@ end
 * Repeat the first trial to show that the draw has not changed
 alter vinput dc = vdd_value / 2
 tran 1n 2.9u 0 5n
-meas tran top_again find v(top) at=2.49u
+meas tran top_again find v(xfront.top) at=2.49u
 set top_value = "$&top_again"
 setplot const
 let repeat_delta_uv = abs($top_value - top_first) * 1e6

@@ -1,5 +1,6 @@
-* whisar power: four conversions, supply power over the last three
+* whisar power: three conversions, supply power over the last two
 
+.include spice/whisar_frontend.spice
 .include spice/whisar_adc.spice
 
 * Supplies and references through their source impedances
@@ -10,8 +11,8 @@ rreference reference vref 100
 vcommon common 0 {vdd/2}
 rcommon common vcm 1k
 
-* Input ramp from 10% to 90% of vref over the four conversions
-vinput input 0 pwl(0 {0.1*vdd} 48u {0.9*vdd})
+* Input ramp from 10% to 90% of vref over the three conversions
+vinput input 0 pwl(0 {0.1*vdd} 33.8u {0.9*vdd})
 rinput input vin 10k
 
 * Clock, reset and start
@@ -44,12 +45,13 @@ cdone done 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save done supply reference common i(vsupply) i(vreference) i(vcommon)
-tran 1n 44u 0 5n
+save done data7 data6 data5 data4 data3 data2 data1 data0
+save supply reference common i(vsupply) i(vreference) i(vcommon)
+tran 1n 33.8u 0 20n
 let p_vdd = -v(supply) * i(vsupply)
 let p_vref = -v(reference) * i(vreference)
 let p_vcm = -v(common) * i(vcommon)
-wrdata power.dat done p_vdd p_vref p_vcm
+wrdata power.dat done data7 data6 data5 data4 data3 data2 data1 data0 p_vdd p_vref p_vcm
 .endc
 
 .end

@@ -27,7 +27,7 @@ Fix, second step: every bit's switches now scale with its capacitance (wn = 4 um
 
 Cause, third step: at 254.5 LSB the top plate then dipped to -0.026 V at tt and -0.099 V at ss_cold, at R2. Near full scale the MSB trial's final level is only about 0.03 V, and the top plate starts from the conductance-weighted mean of the bit targets, not the capacitance-weighted one. With scaled widths bit 7's vref path carried 42% of the conductance against 50% of the capacitance (DC operating points of the switch devices alone).
 
-Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path conducts more than the ground paths of bits 6 to bt together at every corner. The lowest top plate at 254.5 LSB is now 0.025 V at tt, 0.014 V at ss_cold and 0.031 V at ff_hot (``signoff sim ... convert`` at each corner). The other extreme is not fixed: at 1.5 LSB the top plate peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds after R2 and R3. The design review lists it as open.
+Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path conducts more than the ground paths of bits 6 to bt together at every corner. The lowest top plate at 254.5 LSB is now 0.025 V at tt, 0.014 V at ss_cold and 0.031 V at ff_hot (``signoff sim ... convert`` at each corner). The other extreme was not fixed by this step. It is the next note.
 
 Sampled input lifted by PMOS leakage at ff_hot
 ----------------------------------------------
@@ -55,3 +55,16 @@ The first noise run at tt failed with "no data saved for Noise analysis".
 Cause: the deck's .save list, written for the transient that finds the integration time, also applied to the noise analysis, and it named no noise vector.
 
 Fix: the deck sets ``save all`` before the noise analysis, which holds only a few vectors. The run at tt then printed 0.036 LSB.
+
+Top plate above vdd after R2 and R3
+-----------------------------------
+
+At 1.5 LSB the top plate rose to 2.43 V at tt, 2.01 V at ss_cold (against 1.62 V) and 2.62 V at ff_hot for a few nanoseconds after R2 and R3, in every convert run from 1.5 to 64.5 LSB at tt (the CI run of the first cut). The reset switch's drain and the comparator's input gate then saw more than the 1.8 V devices are rated for.
+
+Cause, R2: with the array alone on the top plate (alpha near 0.97), the MSB trial at 1.5 LSB settles only 23 to 34 mV inside vdd. Bit 7's 38 um vref PMOS then lifts the other plates through the top plate before their ground switches hold them, and that overshoot needs the ratio of bit 7's vref conductance to the other bits' ground paths inside roughly 0.93 to 1.08, which the PMOS-to-NMOS skew between corners does not allow.
+
+Cause, R3 and later: a set bit closed its vref path before a dropped bit closed its ground path, so the top plate first rose by the new bit's weight from a level already near vdd.
+
+Fix: a fixed 0.7 pF MIM capacitor (cap_top) loads the top plate, and a second one the hold node, so alpha is about 0.85 and the settled top plate stays about 0.08 vref inside each rail. In sar_ctrl a dropped bit now opens its vref path at once and closes its ground path one delay stage later, while a set bit opens its ground path three stages later and closes its vref path one stage after that. With bit 7's NMOS still at 4 um, bits 6 to 3 were dragged to -0.55 V while held at ground as bit 7 fell (tt, 1.5 LSB). With it at 1 um, bit 7 fell so slowly that the set bit 6 lifted the top plate 46 mV above vdd at tt (the same run). Bit 7's NMOS is now 2 um and bit 6's 1 um, and the fall of a dropped bit is mostly done before the set bit's vref path closes.
+
+The top plate now stays at least 53 mV under vdd at 1.5 LSB (1.747 V at tt, 1.563 V at ss_cold, 1.899 V at ff_hot) and at least 0.11 V above ground at 254.5 LSB (0.131 V, 0.112 V and 0.151 V), with both codes right (``signoff sim signoff/whisar.toml convert --corner C --at vin_lsb=1.5`` and ``254.5``, schematic with estimated wire loads). The bottom plates still dip to -0.37 V for about a nanosecond at R2 at 1.5 LSB. That is within the junctions' off region, and no charge leaves the top plate through it.

@@ -22,9 +22,11 @@ module sar_ctrl (
     logic [4:0] phase;
     logic [7:0] trial, opens, decides;
     logic       idle_or_first, converting, strobe, strobe_n;
-    logic [7:0] result, result_early, result_late;
+    logic [7:0] result;
+    logic [4:0] result_tap [8];
     logic       data_clk;
     logic       hold_top, hold_late, strobe_late;
+    logic [3:0] strobe_tap, hold_tap;
     logic       trial_on, trial_off;
 
     // Buffer the clock
@@ -89,38 +91,45 @@ module sar_ctrl (
         else          hold_top <= converting;
 
     // Delay the closing edges
-    sar_ctrl_delay strobe_delay (.in(strobe), .early(), .out(strobe_late));
-    sar_ctrl_delay hold_delay (.in(hold_top), .early(), .out(hold_late));
+    sar_ctrl_delay strobe_delay (.in(strobe), .tap(strobe_tap));
+    sar_ctrl_delay hold_delay (.in(hold_top), .tap(hold_tap));
+    assign strobe_late = strobe_tap[3];
+    assign hold_late = hold_tap[3];
 
     for (genvar index = 0; index < 8; index++) begin : gen_result_delay
-        sar_ctrl_delay result_delay (
-            .in(result[index]), .early(result_early[index]), .out(result_late[index])
-        );
+        sar_ctrl_delay #(.STAGES(4)) result_delay (.in(result[index]), .tap(result_tap[index]));
     end
 
     // Drive the trial switches
     // The ground gates take one inverter more than the vref gates, so the
     // MSB's vref path never closes after the ground paths at R2. From R3 on,
-    // a bit that is set closes its vref path one delay stage after its ground
-    // path opens, and a dropped bit closes its ground path three stages after
-    // its vref path opens. The set bit then leads, so the top plate rises
-    // before it falls and never dips below ground.
+    // a dropped bit opens its vref path at once and closes its ground path one
+    // delay stage later, while a set bit keeps its ground path two stages more
+    // and closes its vref path one stage after that. The dropped plate falls
+    // first and settles with the set plate still held, so the top plate never
+    // rises from a level near vdd and no plate floats while another moves.
     sky130_fd_sc_hd__and2_2 trial_on_gate (.A(strobe), .B(strobe_late), .X(trial_on));
     sky130_fd_sc_hd__inv_2 trial_off_gate (.A(trial_on), .Y(trial_off));
     sky130_fd_sc_hd__inv_1 gnd_terminal_driver (.A(trial_off), .Y(gnd[8]));
 
-    sky130_fd_sc_hd__nand3_4 ref_msb_driver (.A(trial_on), .B(result[7]), .C(result_early[7]), .Y(ref_b[7]));
-    sky130_fd_sc_hd__nand3_2 ref_6_driver (.A(trial_on), .B(result[6]), .C(result_early[6]), .Y(ref_b[6]));
-    sky130_fd_sc_hd__nor3_2 gnd_msb_driver (.A(trial_off), .B(result[7]), .C(result_late[7]), .Y(gnd[7]));
+    sky130_fd_sc_hd__nand3_4 ref_msb_driver (
+        .A(trial_on), .B(result[7]), .C(result_tap[7][4]), .Y(ref_b[7])
+    );
+    sky130_fd_sc_hd__nand3_2 ref_6_driver (
+        .A(trial_on), .B(result[6]), .C(result_tap[6][4]), .Y(ref_b[6])
+    );
+    sky130_fd_sc_hd__a21oi_2 gnd_msb_driver (
+        .A1(result_tap[7][1]), .A2(result_tap[7][3]), .B1(trial_off), .Y(gnd[7])
+    );
 
     for (genvar index = 0; index < 7; index++) begin : gen_bit_driver
         if (index < 6) begin : gen_ref
             sky130_fd_sc_hd__nand3_1 ref_driver (
-                .A(trial_on), .B(result[index]), .C(result_early[index]), .Y(ref_b[index])
+                .A(trial_on), .B(result[index]), .C(result_tap[index][4]), .Y(ref_b[index])
             );
         end
-        sky130_fd_sc_hd__nor3_1 gnd_driver (
-            .A(trial_off), .B(result[index]), .C(result_late[index]), .Y(gnd[index])
+        sky130_fd_sc_hd__a21oi_1 gnd_driver (
+            .A1(result_tap[index][1]), .A2(result_tap[index][3]), .B1(trial_off), .Y(gnd[index])
         );
     end
 
@@ -137,16 +146,11 @@ endmodule
 module sar_ctrl_delay #(
     parameter int STAGES = 3
 ) (
-    input  logic in,
-    output logic early,
-    output logic out
+    input  logic              in,
+    output logic [STAGES:0] tap
 );
-    logic [STAGES:0] tap;
-
     assign tap[0] = in;
     for (genvar stage = 0; stage < STAGES; stage++) begin : gen_stage
         sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(tap[stage]), .X(tap[stage + 1]));
     end
-    assign early = tap[1];
-    assign out = tap[STAGES];
 endmodule

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from whisar.measure import (MeasureError, average_power, code_error, decode_code,
+from whisar.measure import (MeasureError, average_power, code_error, decode_code, highest_over,
                             logic_level, rising_edges, value_at)
 from tests.waveforms import BITS, conversion_table
 
@@ -96,3 +96,25 @@ def test_average_power_bad_window_fails():
     with pytest.raises(MeasureError):
         average_power([0, 1], [[1, 1]], 0, 2)
     assert math.isfinite(average_power([0, 1], [[1, 1]], 0, 1))
+
+
+def test_highest_over_known_answer():
+    supply = [1.8, 1.8, 1.7, 1.8]
+    assert highest_over([0.9, 1.85, 1.76, 1.2], supply) == pytest.approx(0.06)
+
+
+def test_highest_over_picks_the_worst_in_either_order():
+    supply = [1.8, 1.8]
+    assert highest_over([1.9, 1.6], supply) == pytest.approx(0.1)
+    assert highest_over([1.6, 1.9], supply) == pytest.approx(0.1)
+
+
+def test_highest_over_is_negative_inside_the_rail():
+    assert highest_over([1.7, 1.5], [1.8, 1.8]) == pytest.approx(-0.1)
+
+
+def test_highest_over_length_mismatch_fails():
+    with pytest.raises(MeasureError):
+        highest_over([1.0, 1.1], [1.8])
+    with pytest.raises(MeasureError):
+        highest_over([], [])

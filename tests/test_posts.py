@@ -34,6 +34,18 @@ def test_convert_prints_top_plate_extremes(tmp_path, monkeypatch, capsys):
     assert printed["code_error_lsb"] == "0"
 
 
+def test_convert_prints_top_plate_over_vdd(tmp_path, monkeypatch, capsys):
+    table = conversion_table([3], vdd=1.62)
+    top = [0.81] * len(table["time"])
+    top[30] = 1.70
+    table["top"] = top
+    table["vdd"][30] = 1.65
+    status, printed = run_convert(tmp_path, monkeypatch, capsys, table, vdd="1.62", vin="3.5")
+    assert status == 0
+    assert float(printed["top_over_vdd_v"]) == pytest.approx(0.05)
+    assert float(printed["top_max_v"]) == pytest.approx(1.70)
+
+
 def test_convert_without_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -50,24 +62,79 @@ def test_convert_without_input_parameter_fails(tmp_path, monkeypatch, capsys):
     assert convert_post.main() == 1
 
 
-def power_table(vdd_power, vref_power, vcm_power=0.0, codes=(1, 2, 3, 4)):
+def power_table(vdd_power, vref_power, vcm_power=0.0, codes=(1, 2, 3)):
+    """Powers given per source as a number or as a function of time."""
     table = conversion_table(list(codes))
-    count = len(table["time"])
-    table["p_vdd"] = [vdd_power] * count
-    table["p_vref"] = [vref_power] * count
-    table["p_vcm"] = [vcm_power] * count
+    for name, power in (("p_vdd", vdd_power), ("p_vref", vref_power), ("p_vcm", vcm_power)):
+        source = power if callable(power) else (lambda t, value=power: value)
+        table[name] = [source(t) for t in table["time"]]
     return table
 
 
-def test_power_sums_every_source():
-    figures = dict(power_post.figures(power_table(3e-6, 1e-6, 0.5e-6), 1.8))
-    print(f"power: {figures['power_uw']} uW from 3 + 1 + 0.5")
-    assert figures["power_uw"] == pytest.approx(4.5)
-    assert figures["power_vref_uw"] == pytest.approx(1.0)
-    assert figures["power_vcm_uw"] == pytest.approx(0.5)
-    assert figures["window_us"] == pytest.approx(30.0)
+def run_power(tmp_path, monkeypatch, capsys, table, vdd="1.8"):
+    if table is not None:
+        write_table(tmp_path / "power.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    status = power_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return status, printed
 
 
-def test_power_needs_four_conversions():
+def test_power_counts_vdd_and_vref_only(tmp_path, monkeypatch, capsys):
+    table = power_table(3e-6, 1e-6, 0.5e-6)
+    status, printed = run_power(tmp_path, monkeypatch, capsys, table)
+    print(f"power: {printed['power_uw']} uW from 3 + 1, vcm {printed['power_vcm_uw']} uW apart")
+    assert status == 0
+    assert float(printed["power_uw"]) == pytest.approx(4.0)
+    assert float(printed["power_vdd_uw"]) == pytest.approx(3.0)
+    assert float(printed["power_vref_uw"]) == pytest.approx(1.0)
+    assert float(printed["power_vcm_uw"]) == pytest.approx(0.5)
+    assert float(printed["window_us"]) == pytest.approx(20.0)
+
+
+def test_power_averages_two_whole_conversions():
+    # Dones at 5, 15 and 25 us: the second conversion draws twice the first,
+    # and the reset before the window and the tail after it draw far more.
+    def supply(t):
+        if t < 4.5e-6 or t > 25.5e-6:
+            return 50e-6
+        return 2e-6 if t < 15e-6 else 4e-6
+
+    figures = dict(power_post.figures(power_table(supply, 0.0, lambda t: 2 * supply(t)), 1.8))
+    print(f"power: {figures['power_uw']} uW from 2 and 4 uW conversions")
+    assert figures["power_uw"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["power_vcm_uw"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_power_needs_three_dones():
     with pytest.raises(MeasureError):
-        power_post.figures(power_table(3e-6, 1e-6, codes=(1, 2, 3)), 1.8)
+        power_post.figures(power_table(3e-6, 1e-6, codes=(1, 2)), 1.8)
+
+
+def test_power_needs_more_than_one_code():
+    with pytest.raises(MeasureError):
+        power_post.figures(power_table(3e-6, 1e-6, codes=(5, 7, 7)), 1.8)
+
+
+def test_power_without_table_fails(tmp_path, monkeypatch, capsys):
+    status, printed = run_power(tmp_path, monkeypatch, capsys, None)
+    assert status == 1
+    assert printed == {}
+
+
+def test_power_without_vref_column_fails(tmp_path, monkeypatch, capsys):
+    table = power_table(3e-6, 1e-6)
+    del table["p_vref"]
+    status, printed = run_power(tmp_path, monkeypatch, capsys, table)
+    assert status == 1
+    assert printed == {}
+
+
+def test_power_without_supply_parameter_fails(tmp_path, monkeypatch, capsys):
+    status, printed = run_power(tmp_path, monkeypatch, capsys, power_table(3e-6, 1e-6), vdd=None)
+    assert status == 1
+    assert printed == {}

@@ -1,6 +1,7 @@
 """Synthetic converter waveforms with known answers."""
 
 BITS = [f"data{bit}" for bit in range(7, -1, -1)]
+PLATES = [f"xadc.xfront.b{bit}" for bit in "76543210t"]
 
 
 def conversion_table(codes, vdd=1.8, period=1e-6, first_done=5e-6, step=10e-9, top=None):
@@ -19,7 +20,11 @@ def conversion_table(codes, vdd=1.8, period=1e-6, first_done=5e-6, step=10e-9, t
         code = codes[min(conversion, len(codes) - 1)] if conversion >= 0 else 0
         for position, name in enumerate(BITS):
             table[name].append(vdd if (code >> (7 - position)) & 1 else 0.0)
+    table["vdd"] = [vdd] * count
     table["top"] = top if top is not None else [vdd / 2] * count
+    table["hold"] = [vdd / 2] * count
+    for plate in PLATES:
+        table[plate] = [0.0] * count
     return table
 
 

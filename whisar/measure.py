@@ -76,6 +76,13 @@ def code_error(code, vin_lsb):
     return code - math.floor(vin_lsb)
 
 
+def highest_over(signal, reference):
+    """Largest excess of signal over reference, sample by sample (negative when always below)."""
+    if not signal or len(signal) != len(reference):
+        raise MeasureError(f"{len(signal)} signal samples against {len(reference)} reference samples")
+    return max(value - limit for value, limit in zip(signal, reference))
+
+
 def average_power(time, powers, start, stop):
     """Mean of the summed power waveforms from start to stop, by the trapezoid rule."""
     if not stop > start:
@@ -93,4 +100,4 @@ def average_power(time, powers, start, stop):
 
 
 __all__ = ["MeasureError", "TableError", "rising_edges", "value_at", "logic_level",
-           "decode_code", "code_error", "average_power"]
+           "decode_code", "code_error", "highest_over", "average_power"]

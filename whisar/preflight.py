@@ -22,10 +22,11 @@ SOURCES = [
     "xschem/bp_switch.sch", "xschem/bp_switch.sym",
     "xschem/tp_switch.sch", "xschem/tp_switch.sym",
     "xschem/cap_hold.sch", "xschem/cap_hold.sym",
+    "xschem/cap_top.sch", "xschem/cap_top.sym",
     "xschem/comparator.sch", "xschem/comparator.sym",
     "rtl/sar_ctrl.sv",
     "flow/synth.sh", "flow/synth.ys",
-    "spice/whisar_adc.spice",
+    "spice/whisar_frontend.spice", "spice/whisar_adc.spice",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
     "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/pending",
 ]

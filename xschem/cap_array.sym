@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 200 60 200 {}
-L 4 -60 -20 -60 200 {}
-L 4 60 -20 60 200 {}
+L 4 -60 220 60 220 {}
+L 4 -60 -20 -60 220 {}
+L 4 60 -20 60 220 {}
 L 7 0 -40 0 -20 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=top dir=inout}
 T {top} 5 -35 0 0 0.2 0.2 {}
@@ -42,5 +42,8 @@ T {b0} -55 144 0 0 0.2 0.2 {}
 L 7 -80 170 -60 170 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=bt dir=inout}
 T {bt} -55 164 0 0 0.2 0.2 {}
-T {@symname} -20 205 0 0 0.2 0.2 {}
+L 7 0 220 0 240 {}
+B 5 -2.5 237.5 2.5 242.5 {name=vss dir=inout}
+T {vss} 5 200 0 0 0.2 0.2 {}
+T {@symname} -55 225 0 0 0.2 0.2 {}
 T {@name} 65 -35 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ PITCH_X = 120
 PITCH_Y = 120
 BITS = [("b7", 128), ("b6", 64), ("b5", 32), ("b4", 16), ("b3", 8),
         ("b2", 4), ("b1", 2), ("b0", 1), ("bt", 1)]
-PORTS = ["top"] + [name for name, _ in BITS]
+PORTS = ["top"] + [name for name, _ in BITS] + ["vss"]
 
 
 def header():
@@ -27,6 +27,8 @@ def header():
         "T {Units are 3 x 3 um cap_mim_m3_1, one instance each so every unit draws its own mismatch."
         " c0 (capm) is the top plate because the met3 plate carries the larger substrate"
         " capacitance and is driven anyway.} 0 -220 0 0 0.3 0.3 {}",
+        "T {vss ties both plates of the drawn array's dummy ring, which LVS drops as shorted dummies,"
+        " so nothing connects to it here.} 0 -180 0 0 0.3 0.3 {}",
     ]
 
 

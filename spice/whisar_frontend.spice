@@ -1,0 +1,80 @@
+* whisar_frontend analog core
+
+.subckt whisar_frontend vdd vss vref vcm vin trk trk_b
++ ref_b7 ref_b6 ref_b5 ref_b4 ref_b3 ref_b2 ref_b1 ref_b0
++ gnd8 gnd7 gnd6 gnd5 gnd4 gnd3 gnd2 gnd1 gnd0 tp_on tp_on_b cmp_clk above above_b
+
+* Capacitor array and fixed top-plate capacitor
+xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
+xtop_fixed top vss cap_top
+
+* Bottom-plate switches, widths per bit
+* Widths scale with each bit's capacitance, so the plates settle with one time
+* constant. wp = 4.7 wn of HVT PMOS matches each vref path to its ground path,
+* and bits 3 to bt sit at the 0.42 um minimum. Bit 7's PMOS is wider, so its
+* vref path outruns the other bits' ground paths at the MSB trial and the top
+* plate never starts below its final level near full scale. Bits 7 and 6 have
+* narrower NMOS, so a dropped MSB falls over a few nanoseconds and does not drag
+* the held plates far below ground.
+xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp=38 wtn=4 wtp=4
+xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn=1 wp=9.4 wtn=2 wtp=2
+xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn=1 wp=4.7 wtn=1 wtp=1
+xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn=0.5 wp=2.35 wtn=0.5 wtp=0.5
+xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+* The terminating unit never goes to vref, so its PMOS gate is tied off.
+xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+
+* Top-plate and hold-node reset
+xreset_top top vcm tp_on tp_on_b vss tp_switch
+xreset_hold hold vcm tp_on tp_on_b vss tp_switch
+
+* Hold node, matched to the top plate
+xhold hold vref vdd vss cap_hold
+xhold_fixed hold vss cap_top
+
+* Comparator
+xcomparator top hold cmp_clk above above_b vdd vss comparator
+
+* Estimated wire loads, to be replaced by extraction
+* Top plate: routing over the 16 x 16 array on met4 and to the comparator.
+cwire_top top vss 80f
+cwire_hold hold vss 20f
+* Bottom plates: met3 plate to substrate, about 1 fF a unit, plus 10 fF of bit line.
+cwire_b7 b7 vss 138f
+cwire_b6 b6 vss 74f
+cwire_b5 b5 vss 42f
+cwire_b4 b4 vss 26f
+cwire_b3 b3 vss 18f
+cwire_b2 b2 vss 14f
+cwire_b1 b1 vss 12f
+cwire_b0 b0 vss 11f
+cwire_bt bt vss 11f
+* Gate nets from the control block to the switches: 5 fF each, 20 fF on the shared ones.
+cwire_trk trk vss 20f
+cwire_trk_b trk_b vss 20f
+cwire_tp_on tp_on vss 10f
+cwire_tp_on_b tp_on_b vss 10f
+cwire_cmp_clk cmp_clk vss 10f
+cwire_above above vss 10f
+cwire_ref_b7 ref_b7 vss 5f
+cwire_ref_b6 ref_b6 vss 5f
+cwire_ref_b5 ref_b5 vss 5f
+cwire_ref_b4 ref_b4 vss 5f
+cwire_ref_b3 ref_b3 vss 5f
+cwire_ref_b2 ref_b2 vss 5f
+cwire_ref_b1 ref_b1 vss 5f
+cwire_ref_b0 ref_b0 vss 5f
+cwire_gnd8 gnd8 vss 5f
+cwire_gnd7 gnd7 vss 5f
+cwire_gnd6 gnd6 vss 5f
+cwire_gnd5 gnd5 vss 5f
+cwire_gnd4 gnd4 vss 5f
+cwire_gnd3 gnd3 vss 5f
+cwire_gnd2 gnd2 vss 5f
+cwire_gnd1 gnd1 vss 5f
+cwire_gnd0 gnd0 vss 5f
+
+.ends whisar_frontend
