@@ -20,7 +20,7 @@ setup:
 
 # Convert one input at the typical corner
 SIM_INPUT ?= 127.5
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=$(SIM_INPUT)
 
 # Run the unit tests
@@ -59,3 +59,13 @@ clean:
 # Synthesise the control logic to kit cells
 $(BUILD)/spice/sar_ctrl.spice: rtl/sar_ctrl.sv flow/synth.sh flow/synth.ys whisar/kit_netlist.py
 	bash flow/synth.sh
+
+# Draw the capacitor array in Magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: $(BUILD)/layout/cap_array.gds
+signoff: layout
+$(BUILD)/layout/cap_array.gds: layout/cap_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "error: $@ was not written"; exit 1; }

@@ -38,20 +38,22 @@ xhold_fixed hold vss cap_top
 * Comparator
 xcomparator top hold cmp_clk above above_b vdd vss comparator
 
-* Estimated wire loads, to be replaced by extraction
-* Top plate: routing over the 16 x 16 array on met4 and to the comparator.
-cwire_top top vss 80f
-cwire_hold hold vss 20f
-* Bottom plates: met3 plate to substrate, about 1 fF a unit, plus 10 fF of bit line.
-cwire_b7 b7 vss 138f
-cwire_b6 b6 vss 74f
-cwire_b5 b5 vss 42f
-cwire_b4 b4 vss 26f
-cwire_b3 b3 vss 18f
-cwire_b2 b2 vss 14f
-cwire_b1 b1 vss 12f
-cwire_b0 b0 vss 11f
-cwire_bt bt vss 11f
+* Estimated wire loads
+* The drawn array's extraction carries its own plates, rails and bit lines.
+* These are the routes outside it, which are not drawn yet.
+* Top plate and hold node: about 40 um of met4 to the comparator.
+cwire_top top vss 10f
+cwire_hold hold vss 10f
+* Bit lines: about 30 um of met3 from the array's edge to each switch.
+cwire_b7 b7 vss 5f
+cwire_b6 b6 vss 5f
+cwire_b5 b5 vss 5f
+cwire_b4 b4 vss 5f
+cwire_b3 b3 vss 5f
+cwire_b2 b2 vss 5f
+cwire_b1 b1 vss 5f
+cwire_b0 b0 vss 5f
+cwire_bt bt vss 5f
 * Gate nets from the control block to the switches: 5 fF each, 20 fF on the shared ones.
 cwire_trk trk vss 20f
 cwire_trk_b trk_b vss 20f

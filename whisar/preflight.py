@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-TOOLS = ["xschem", "yosys", "ngspice", "signoff", "iverilog"]
+TOOLS = ["xschem", "yosys", "magic", "ngspice", "signoff", "iverilog"]
 
 KIT_FILES = [
     "libs.tech/combined/sky130.lib.spice",
@@ -27,8 +27,10 @@ SOURCES = [
     "rtl/sar_ctrl.sv",
     "flow/synth.sh", "flow/synth.ys",
     "spice/whisar_frontend.spice", "spice/whisar_adc.spice",
+    "layout/cap_array.tcl",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
-    "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/pending",
+    "benches/cap_weights.sp",
+    "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/pending",
 ]
 
 
