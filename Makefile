@@ -69,3 +69,51 @@ $(BUILD)/layout/cap_array.gds: layout/cap_array.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "error: $@ was not written"; exit 1; }
+
+# Crossings and mismatch sweep, outside CI
+CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSING_INPUTS := 1.5,127.5,128.5,254.5
+MISMATCH_INPUTS := 1.5,16.5,31.5,47.5,63.5,64.5,95.5,112.5,127.5,128.5,143.5,160.5,191.5,192.5,223.5,254.5
+OVERRANGE_SIDES := -1,1
+SWEEP_JOBS ?= 6
+
+# Run one signoff sim and judge its printout
+# signoff sim exits 1 for a missed row, a row not measured or a failed post,
+# but 0 when a bench without rows fails in ngspice, so the printout decides.
+# A run line without figures, a row not measured that signoff/pending does not
+# list, or a missing last line fails the target. A missed row is kept in
+# FOLDER.txt and values.csv and fails nothing.
+# Arguments: out folder, bench names joined by |, signoff sim arguments.
+define run_sweep
+	@mkdir -p $(dir $(1))
+	@echo "signoff sim $(3) -j $(SWEEP_JOBS) --out $(1)"
+	@set -o pipefail; signoff sim $(3) -j $(SWEEP_JOBS) --out $(1) 2>&1 | tee $(1).txt; \
+	status=$$?; \
+	test $$status -le 1 || { echo "error: signoff sim exited with $$status"; exit 1; }; \
+	tail -n 1 $(1).txt | grep -q '^Not a sign-off' || { echo "error: $(1).txt does not end in a verdict line"; exit 1; }; \
+	awk -v benches='$(2)' '$$0 ~ "^(" benches ") [^:]*: " { \
+	  runs++; line = $$0; sub(/^[^:]*: /, ""); count = split($$0, items, ", "); \
+	  for (position = 1; position <= count; position++) if (items[position] !~ /^[A-Za-z_0-9]+=/) { print "error: failed run: " line; failed++; break } } \
+	  END { if (!runs) print "error: no run line"; exit (failed || !runs) }' $(1).txt || exit 1; \
+	for row in $$(sed -n 's/^row \([^,]*\), not measured.*/\1/p' $(1).txt); do \
+	  grep -q "^whisar:spec:$$row " signoff/pending || { echo "error: row $$row was not measured"; exit 1; }; \
+	done; \
+	echo "$(1): every run gave its figures"
+endef
+
+.PHONY: crossings mismatch
+crossings: netlists layout
+	$(call run_sweep,$(BUILD)/crossings/ss_cold_1v98/blocks,offset|noise,$(CROSSINGS_CONFIG) offset noise --corner ss_cold --at vdd=1.98 --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ss_cold_1v98/convert,convert,$(CROSSINGS_CONFIG) convert --corner ss_cold --at vdd=1.98 --at vin_lsb=$(CROSSING_INPUTS) --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ff_hot_1v62/blocks,offset|noise,$(CROSSINGS_CONFIG) offset noise --corner ff_hot --at vdd=1.62 --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ff_hot_1v62/convert,convert,$(CROSSINGS_CONFIG) convert --corner ff_hot --at vdd=1.62 --at vin_lsb=$(CROSSING_INPUTS) --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ff_rc_high/blocks,offset|noise,$(CROSSINGS_CONFIG) offset noise --corner ff_rc_high --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ff_rc_high/convert,convert,$(CROSSINGS_CONFIG) convert --corner ff_rc_high --at vin_lsb=$(CROSSING_INPUTS) --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ss_rc_low/blocks,offset|noise,$(CROSSINGS_CONFIG) offset noise --corner ss_rc_low --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/ss_rc_low/convert,convert,$(CROSSINGS_CONFIG) convert --corner ss_rc_low --at vin_lsb=$(CROSSING_INPUTS) --samples 0)
+	$(call run_sweep,$(BUILD)/crossings/overrange,overrange,$(CROSSINGS_CONFIG) overrange --corner tt --at side=$(OVERRANGE_SIDES) --at next_lsb=127.5 --samples 0)
+
+# The nominal runs of the same rows come along with the samples
+mismatch: netlists layout
+	$(call run_sweep,$(BUILD)/mismatch/ss_cold,convert,signoff/whisar.toml convert --corner ss_cold --at vin_lsb=$(MISMATCH_INPUTS) --samples 3)
+	$(call run_sweep,$(BUILD)/mismatch/ff_hot,convert,signoff/whisar.toml convert --corner ff_hot --at vin_lsb=$(MISMATCH_INPUTS) --samples 3)

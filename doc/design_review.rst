@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and later its specification and plan were read again for a second set of cases. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI yet. The figures in the failing cases were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from, and the run figures come from the schematic.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, and the first cut of the converter was reviewed once it had run in CI. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -35,7 +35,7 @@ First review
      - Noise referred through the input path
      - The 10 kOhm input pole integrated over the comparator's bandwidth overstates the noise 2.8 to 9 times.
      - serious
-     - The .noise source sits in series with inp, with the top plate and hold networks as at a decision.
+     - The noise bench holds the real front end at a decision (array behind its switches, reset switches, cap_hold) and refers the comparator's output noise to its inputs through the gain from top minus hold, then divides by the alpha that the same deck measures.
      - comparator_noise at every corner.
      - yes
    * - 4
@@ -92,8 +92,8 @@ First review
      - A pair at minimum length alone raises the offset only to about 0.73 LSB.
      - minor
      - The fault draws the pair at minimum width and length, and is shown to fail before it is listed.
-     - The fault's own entry.
-     - no
+     - fault comparator_pair, which fails comparator_offset.
+     - yes
    * - 12
      - Mismatch only at tt
      - Model runs at ss_cold and ff_hot would use tt offsets.
@@ -127,15 +127,15 @@ Second review
      - Top plate below ground at the MSB trial
      - With vin near vref the top plate ends near 0.04 V after the MSB trial. If bit 7's vref path is weaker or later than the ground paths of bits 6 to bt, the top plate dips below ground, the reset switch conducts and codes near full scale read low.
      - serious
-     - Bit 7's vref path conducts more than the ground paths of bits 6 to bt together at every corner (38 um of HVT PMOS, 164 Ohm against 193 Ohm at ss_cold, from DC operating points of the switch devices alone), and sar_ctrl closes it no later than the ground paths. Every other switch scales with its bit's capacitance, so no plate outruns the others, and from R3 on a set bit closes its vref path two delay stages before a dropped bit closes its ground path.
+     - The fixed top-plate capacitor of finding 19 puts the settled top plate about 0.08 vref above ground near full scale. Bit 7's PMOS is 19 um of HVT, twice its matched width, so it holds bit 7 at vref while the other plates fall, and sar_ctrl closes it no later than the ground paths. The other switches scale with their bit's capacitance. From R3 on, the order is the one of finding 19. An earlier 38 um PMOS met this finding but took the top plate above vdd near zero scale (``doc/failures.rst``).
      - top_plate_floor: the lowest top-plate voltage of every convert run must stay at or above vss.
      - yes
    * - 15
      - Kickback not common mode behind the switches
      - The array sits behind its switch resistance and the hold capacitor did not, so a 20 fC kick moves the two inputs differently, by up to 1.1 LSB, and by a code-dependent amount.
      - serious
-     - The hold capacitor sits behind an always-on 9 um NMOS of 100 Ohm, against 102 Ohm for the array's ground switches in parallel at tt (DC operating points of the devices alone), and each bit's PMOS and NMOS have about equal resistance so that the array's resistance barely depends on the code. Bit 7's wider PMOS is the exception: with bit 7 at vref the array's resistance falls to about 77 Ohm, which moves a 20 fC kick by about 0.5 mV (0.07 LSB), a hand calculation from those resistances.
-     - offset_systematic, and codes_typical.
+     - The hold capacitor's units sit half behind a copy of bit 7's HVT PMOS to vref and half behind an NMOS as wide as bits 6 to bt's ground switches, so the hold node sees the array's paths of the MSB trial at every corner, and whisar_frontend passes both widths from its own switch sizes. Bits 6 to bt have PMOS and NMOS of about equal resistance, so in later trials only bit 7, whose PMOS is twice its matched width, moves the array's resistance with the code. A single NMOS matched at tt left the flip point at -0.34 LSB at the crossing of ss transistors with low passives (``doc/failures.rst``).
+     - offset_systematic at its corners, the offset bench at the four crossings (``make crossings``, outside CI), and codes_typical.
      - yes
    * - 16
      - Offset bisection redraws mismatch
@@ -152,8 +152,8 @@ Second review
      - model_agreement, with tests of the difference in both directions, once the model exists.
      - no
 
-Open after the first design
----------------------------
+Found after the first design
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,81 @@ Open after the first design
      - Runs
    * - 18
      - Top plate above vdd after the MSB trial
-     - Near zero input the top plate settles near vdd after R2, and because bit 7's vref path leads it peaks at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds (convert at 1.5 LSB on the schematic, in the CI run that the README names). The reset switch then sees up to 2.6 V from drain to gate, beyond the 1.8 V devices' rating, once a conversion.
-     - minor
-     - Not fixed. Closing the ground paths together with bit 7's vref path, instead of one gate later, would bound the peak by the conductance share alone (about 1.9 V at tt, a hand calculation, not simulated).
-     - convert prints top_max_v. No row bounds it yet.
-     - no
+     - Near zero input the top plate settled near vdd after R2 and peaked at 2.43 V at tt and 2.62 V at ff_hot for a few nanoseconds (convert at 1.5 LSB in the CI run of the first cut). The reset switch then saw up to 2.6 V from drain to gate, beyond the 1.8 V devices' rating, once a conversion. It was first listed as minor, and is serious.
+     - serious
+     - Fixed as finding 19.
+     - top_plate_ceiling on the 48 convert runs.
+     - yes
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, benches and waveforms, a clean CI run, further inputs, two crossings and shortened copies of the convert deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 19
+     - Top plate leaves the rails at R2 and from R3 on
+     - At 1.5 LSB the top plate peaked at 2.43 V at tt, 2.01 V at ss_cold and 2.62 V at ff_hot, and exceeded vdd at every input up to 64.5 LSB at tt. At R2 bit 7's vref PMOS lifts the other plates before their ground switches hold them, and the settled levels left only 14 mV to 34 mV to either rail. From R3 on, a set bit's rise led a dropped bit's fall.
+     - serious
+     - A fixed 0.7 pF MIM capacitor (cap_top) on the top plate and another on the hold node set alpha near 0.86, so the settled levels sit about 0.08 vref inside each rail. A dropped bit opens vref and closes ground first, and a set bit leaves ground three delay stages later. Bits 7 and 6 have narrower NMOS, so a dropped MSB does not drag the held plates far below ground. Failure notes give the runs.
+     - top_plate_ceiling (highest top plate minus vdd, at most 0 V) and top_plate_floor on the 48 convert runs.
+     - yes
+   * - 20
+     - CI time does not fit the rest of the plan
+     - A clean CI run took 1414 s and 140 CPU minutes, one conversion 144 s of CPU, and the model, layout, mismatch row and faults add 80 to 230 CPU minutes. The 44 us power bench ran alone at the end.
+     - serious
+     - A conversion takes about 60 s of CPU at tt (tmax 20 ns between the timed clock edges), the mismatch row converts only the two MSB-transition inputs, the over-range and crossing runs are make targets, the power bench stops after three conversions, and cap_array.toml runs in about 13 s.
+     - CI's wall time and CPU minutes in the README.
+     - yes
+   * - 21
+     - power_uw nets the vcm source's negative power
+     - At tt it read 2.34 uW, where vdd and vref alone gave 2.48 uW.
+     - minor
+     - power_uw is the sum of vdd and vref, and power_vcm_uw is printed apart.
+     - power_typical and power_stretch, and the post's tests.
+     - yes
+   * - 22
+     - Noise bench alpha typed and loads ideal
+     - alpha = 0.97 was typed, and the comparator saw ideal 5.2 pF capacitors.
+     - minor
+     - The deck loads the comparator with the real front end and measures alpha from a step of vref.
+     - comparator_noise at every corner.
+     - yes
+   * - 23
+     - Offset bench retypes the front end
+     - A size changed in the top level would not reach the offset bench.
+     - minor
+     - whisar_frontend is one hand-written level that the top level and the offset, noise and power benches instantiate.
+     - offset_systematic and comparator_offset.
+     - yes
+   * - 24
+     - The first command fails on a fresh machine
+     - ``make sim`` exits 2 after a right conversion, because model_agreement is not measured yet.
+     - minor
+     - It will exit 0 once the convert bench prints model_gap_lsb.
+     - ``make sim``.
+     - no, the model is not built
+   * - 25
+     - Comparator fault cannot name comparator_noise
+     - With the pair at minimum width and length the offset sigma was 3.8 LSB but the noise only 0.03 to 0.14 LSB.
+     - minor
+     - The fault names comparator_offset.
+     - fault comparator_pair.
+     - yes
+   * - 26
+     - The array's configuration cannot include the locked limits
+     - signoff refuses a second kind.
+     - minor
+     - signoff/cap_array.toml carries its own three corners, equal to the locked ones.
+     - signoff run on cap_array.toml.
+     - yes

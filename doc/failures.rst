@@ -68,3 +68,21 @@ Cause, R3 and later: a set bit closed its vref path before a dropped bit closed 
 Fix: a fixed 0.7 pF MIM capacitor (cap_top) loads the top plate, and a second one the hold node, so alpha is about 0.85 and the settled top plate stays about 0.08 vref inside each rail. In sar_ctrl a dropped bit now opens its vref path at once and closes its ground path one delay stage later, while a set bit opens its ground path three stages later and closes its vref path one stage after that. With bit 7's NMOS still at 4 um, bits 6 to 3 were dragged to -0.55 V while held at ground as bit 7 fell (tt, 1.5 LSB). With it at 1 um, bit 7 fell so slowly that the set bit 6 lifted the top plate 46 mV above vdd at tt (the same run). Bit 7's NMOS is now 2 um and bit 6's 1 um, and the fall of a dropped bit is mostly done before the set bit's vref path closes.
 
 The top plate now stays at least 53 mV under vdd at 1.5 LSB (1.747 V at tt, 1.563 V at ss_cold, 1.899 V at ff_hot) and at least 0.11 V above ground at 254.5 LSB (0.131 V, 0.112 V and 0.151 V), with both codes right (``signoff sim signoff/whisar.toml convert --corner C --at vin_lsb=1.5`` and ``254.5``, schematic with estimated wire loads). The bottom plates still dip to -0.37 V for about a nanosecond at R2 at 1.5 LSB. That is within the junctions' off region, and no charge leaves the top plate through it.
+
+Top plate above vdd on an input below vss
+-----------------------------------------
+
+An input 50 mV below vss read 0 and left the next conversion right, but the top plate rose to 1.828 V against a 1.8 V supply for about 1 ns at the MSB trial (``make crossings``, its overrange bench at tt, and the run's waveforms). In-range conversions of 1.5 LSB came within 13 mV to 30 mV of vdd at three of the four crossings.
+
+Cause: bit 7's PMOS was 38 um, four times its matched width. At the MSB trial it lifted the other plates through the top plate before their ground switches held them, and the top plate overshot its settled level by about 0.1 V. The input below vss raised the settled level by about 43 mV, and that left no margin. After the fixed top-plate capacitor of the note above, the floor near full scale no longer needs so wide a PMOS.
+
+Fix: bit 7's PMOS is 19 um. The top plate now overshoots its settled level at R2 by 19 mV at 1.5 LSB at tt (1.690 V against 1.671 V settled, the run's waveforms), and the highest top plate at 1.5 LSB is 0.110 V under vdd at tt, 0.104 V at ss_cold and 0.127 V at ff_hot, while the lowest at 254.5 LSB is 0.129 V, 0.111 V and 0.149 V (``signoff sim signoff/crossings/crossings.toml convert --corner C --at vin_lsb=1.5,254.5``, which runs the convert bench of signoff/whisar.toml, with the array extracted and the other blocks schematic). The input 50 mV below vss now keeps the top plate 59 mV under vdd, and the one 50 mV above vref keeps it 76 mV above ground (the overrange bench at tt).
+
+Hold node's paths not matched to the array at every corner
+-----------------------------------------------------------
+
+The hold capacitor sat on one plate behind an always-on NMOS, sized to match the array's ground switches in parallel at tt. It was still 9 um after the fix for the top plate above vdd had narrowed bits 7 and 6's NMOS, so it was narrowed to 6.6 um, between the array's 131 Ohm with bit 7 at ground and 100 Ohm with bit 7 at vref (DC operating points of the devices alone at tt). The flip point without mismatch then missed its ±0.2 LSB with ss transistors and low passives at 1.62 V and -40 C: -0.34 LSB (``make crossings``, the offset bench at ss_rc_low).
+
+Cause: in the MSB trial, where the offset bench decides, bit 7 returns to vref through its HVT PMOS and the other bits to ground through NMOS, and the two kinds do not track over the corners. The comparator's kickback then settled with different time constants on its two inputs. At ss_rc_low the flip point moved from -0.45 LSB to +0.23 LSB as that NMOS went from 9 um to 4.5 um (``signoff sim signoff/crossings/crossings.toml offset --corner ss_rc_low --samples 0`` on copies of the netlist), so no single width could serve every corner.
+
+Fix: cap_hold's units are split in two halves. One sits behind a copy of bit 7's 19 um HVT PMOS to vref, the other behind an NMOS as wide as bits 6 to bt's ground switches together, so the hold node sees the array's paths of the MSB trial at every corner. whisar_frontend passes both widths from its own switch sizes. The flip point is now -0.070 LSB at tt, +0.117 at ss_cold, -0.039 at ff_hot, -0.148 at ss_rc_low, -0.039 at ff_rc_high, -0.070 at ss_cold at 1.98 V and -0.023 at ff_hot at 1.62 V (the same command on a copy of the netlist, and at tt on the project's own).

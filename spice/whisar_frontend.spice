@@ -3,6 +3,9 @@
 .subckt whisar_frontend vdd vss vref vcm vin trk trk_b
 + ref_b7 ref_b6 ref_b5 ref_b4 ref_b3 ref_b2 ref_b1 ref_b0
 + gnd8 gnd7 gnd6 gnd5 gnd4 gnd3 gnd2 gnd1 gnd0 tp_on tp_on_b cmp_clk above above_b
++ wp7=19 wn6=1 wn5=1 wn4=0.5 wnmin=0.42
+* The hold node copies bit 7's vref switch and the other bits' ground
+* switches, so those widths are parameters here and reach both.
 
 * Capacitor array and fixed top-plate capacitor
 xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
@@ -11,28 +14,32 @@ xtop_fixed top vss cap_top
 * Bottom-plate switches, widths per bit
 * Widths scale with each bit's capacitance, so the plates settle with one time
 * constant. wp = 4.7 wn of HVT PMOS matches each vref path to its ground path,
-* and bits 3 to bt sit at the 0.42 um minimum. Bit 7's PMOS is wider, so its
-* vref path outruns the other bits' ground paths at the MSB trial and the top
-* plate never starts below its final level near full scale. Bits 7 and 6 have
+* and bits 3 to bt sit at the 0.42 um minimum. Bit 7's PMOS, 19 um, is twice
+* its matched width: near full scale it holds bit 7 at vref while the other
+* plates fall at the MSB trial, and near zero scale it lets the top plate
+* overshoot its settled level by only 20 mV there (0.1 V with 38 um, which
+* took the top plate above vdd on an input 50 mV below vss). Bits 7 and 6 have
 * narrower NMOS, so a dropped MSB falls over a few nanoseconds and does not drag
 * the held plates far below ground.
-xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp=38 wtn=4 wtp=4
-xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn=1 wp=9.4 wtn=2 wtp=2
-xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn=1 wp=4.7 wtn=1 wtp=1
-xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn=0.5 wp=2.35 wtn=0.5 wtp=0.5
-xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
-xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp={wp7} wtn=4 wtp=4
+xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn={wn6} wp=9.4 wtn=2 wtp=2
+xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn={wn5} wp=4.7 wtn=1 wtp=1
+xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn={wn4} wp=2.35 wtn=0.5 wtp=0.5
+xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
 * The terminating unit never goes to vref, so its PMOS gate is tied off.
-xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn=0.42 wp=2 wtn=0.42 wtp=0.42
+xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
 
 * Top-plate and hold-node reset
 xreset_top top vcm tp_on tp_on_b vss tp_switch
 xreset_hold hold vcm tp_on tp_on_b vss tp_switch
 
-* Hold node, matched to the top plate
-xhold hold vref vdd vss cap_hold
+* Hold node, matched to the top plate: its capacitance to the array's, and its
+* plates' paths to those of the array in the MSB trial, bit 7 at vref and the
+* rest at ground
+xhold hold vref vdd vss cap_hold wref={wp7} wgnd={wn6+wn5+wn4+5*wnmin}
 xhold_fixed hold vss cap_top
 
 * Comparator

@@ -2,8 +2,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @wref=19 @wgnd=4.6 @symname wref=@wref wgnd=@wgnd"
+template="name=x1 wref=19 wgnd=4.6"
 }
 V {}
 S {}

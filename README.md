@@ -23,28 +23,29 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in ngspice. None comes from a drawn or extracted layout yet, and the real-number model does not exist yet. All of them were made by one CI run, `signoff run signoff/whisar.toml` in a clean clone on 2026-12-24, which ended SIGNOFF OPEN.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are still schematics with estimated wire loads, and the real-number model does not exist yet. The figures below come from one CI run, `.ci/run` in a clean clone on 2026-12-25 (CI_RUN_NOTE), which ended SIGNOFF OPEN on signoff/whisar.toml and SIGNOFF PASS on signoff/cap_array.toml.
 
-| Row | Limit | Figure |
-|---|---|---|
-| codes_typical: code error, 16 inputs at tt | ±1 LSB | 0 LSB at every input |
-| codes_corners: code error, 16 inputs at tt, ss_cold and ff_hot | ±2 LSB | 0 LSB at every input and corner |
-| top_plate_floor: lowest top plate, same 48 conversions | at least 0 V | 0.014 V (ss_cold, 254.5 LSB) |
-| offset_systematic: flip point without mismatch | ±0.2 LSB | −0.07 LSB at tt, 0.12 LSB at ss_cold, 0.02 LSB at ff_hot |
-| comparator_offset: offset sigma, 30 samples at 1.62 V | at most 1 LSB | 0.40 LSB at tt |
-| offset_repeat: repeated first trial, same 30 samples | at most 1 µV | 0 µV in every sample |
-| comparator_noise: input-referred noise, an estimate from .noise | at most 0.25 LSB rms | 0.036 LSB at tt, 0.016 LSB at ss_cold, 0.047 LSB at ff_hot |
-| power_typical and power_stretch: power at tt | at most 10 µW and 6 µW | 2.34 µW (vdd 1.23 µW, vref 1.25 µW, vcm −0.14 µW) |
-| model_agreement, model_dnl, model_inl, model_sndr | see the limits file | not measured: the model is not built |
-| logic_bench, logic_reset and the five flow rows | see the limits file | not measured: not built |
+![cap_array as drawn](doc/cap_array.png)
 
-Every row that is not met stands in `signoff/pending`, which CI prints. The drawn capacitor array and the four planted faults are not built either, and stand there too. The same 48 conversions put the top plate as high as 2.62 V (ff_hot, 1.5 LSB) for a few nanoseconds, which no row bounds and `doc/design_review.rst` lists as open.
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+RESULTS_ROWS
+| model_agreement, model_dnl, model_inl, model_sndr | see the limits file | not measured: the model is not built | |
+| logic_bench, logic_reset and the five flow rows | see the limits file | not measured: not built | |
 
-One conversion at tt took 107 s of CPU on one thread (`make sim` at 127.5 LSB, 2026-12-24, with one other simulation running beside it). It first took 3.5 minutes with a 1 ns tmax, which the solver needed to sequence the logic correctly (a hand-run copy of the deck, with three other simulations beside it). A source that places breakpoints only through the clock edges, KLU, and a stop just after the first done brought it under 2 minutes, as `doc/failures.rst` records. The whole CI run above took 990 s on 8 cores (96 CPU minutes), of which the 48 conversions took most.
+Every row that is not met stands in `signoff/pending`, which CI prints, with the datasheet and the two planted faults of the model and the logic. The planted faults comparator_pair (the comparator's input pair at minimum size, caught by comparator_offset) and fault_layout_bit_line (one unit on the wrong bit line, caught by LVS of cap_array) ran in the same CI run and were caught. The same conversions put the bottom plates as low as PLATE_MIN for about a nanosecond when a dropped MSB falls, which no row bounds and `doc/failures.rst` explains.
+
+The crossings of the specification's ranges and the mismatch sweep run outside CI, as `make crossings` and `make mismatch`, and `doc/crossings.rst` records them.
+
+### Run time
+
+One conversion at tt takes 71 s of CPU on one thread, measured alone (`signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5`, 2026-12-25, on the extracted array). The first cut took 107 s to 144 s. ngspice's `rusage` showed that the transient spent most of its time in device evaluation at 6,028 timepoints, nearly half of them forced by the 5 ns tmax between clock edges where nothing switches, and that subcircuit expansion and parsing scale with the 1,466 transistors of sar_ctrl's kit cells. The timepoint source already keeps the steps short through every clock edge, so tmax went to 20 ns, which took the timepoints to about 3,900 and moved the top plate at each decision by less than 10 µV (a copy of the deck at 5 ns and 25 ns). The logic was left as it is, because its delay chains set the order in which the switches close.
+
+CI_TIME_NOTE
 
 ## Setting up
 
-You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Icarus Verilog, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 To run one conversion at the typical corner on a fresh machine:
 
@@ -65,13 +66,14 @@ bash .ci/install && make check
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as schematics, and the generator of the capacitor array |
-| spice | whisar_adc, the hand-written level above the leaves |
+| layout | the Magic script that draws the capacitor array, and `doc/plot_layout.py` draws its picture |
+| spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
 | rtl, flow | sar_ctrl and its synthesis to kit cells |
 | benches | the ngspice decks that signoff runs, and the generated timepoint source |
 | whisar | measurement code for the benches, the netlist writer and the preflight check |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the notes on design failures |
-| tests | pytest tests of the measurement code, with their inputs in tests/cases |
+| signoff | the sign-off configurations (whisar.toml, cap_array.toml, and crossings/ for `make crossings`), the locked limits and the pending list |
+| doc | the design review table, the notes on design failures and the crossings |
+| tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 ## Benches
 
@@ -79,9 +81,11 @@ Each bench feeds vin through 10 kΩ, vref through 100 Ω, vcm through 1 kΩ, clk
 
 | Bench | What it does | Prints |
 |---|---|---|
-| convert | one conversion of vin_lsb | code, code_error_lsb, top_min_v, top_max_v |
-| power | four conversions of a ramp, power over the last three | power_uw, and each source's share |
+| convert | one conversion of vin_lsb | code, code_error_lsb, the top plate's extremes (top_min_v, top_over_vdd_v), the hold node's and the bottom plates' |
+| power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
 | offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial | offset_lsb, repeat_delta_uv |
-| noise | .noise at the start of the comparator's integration, weighted by its measured integration time | noise_lsb |
+| noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
+| cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
+| overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
 
 The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the solver's steps at 0.25 ns or less for 6 ns after every clock edge. Without it, the solver flips the kit cells' latches through a clock edge, as `doc/failures.rst` describes.
