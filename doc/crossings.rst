@@ -1,7 +1,7 @@
 Crossings and mismatch sweep
 ============================
 
-The locked corners pair slow transistors with a low supply, cold and high resistance and capacitance (ss_cold), and fast transistors with a high supply, heat and low resistance and capacitance (ff_hot). The crossings swap one of these pairings at a time, so a design that depends on the pairing shows there. The mismatch sweep converts the specification's 16 inputs with three fixed-seed mismatch samples at ss_cold and ff_hot, where CI runs mismatch at tt alone. Neither runs in CI. You run them with make, and the figures below come from the runs named under each table.
+The locked corners pair slow transistors with a low supply, cold and high resistance and capacitance (ss_cold), and fast transistors with a high supply, heat and low resistance and capacitance (ff_hot). The crossings swap one of these pairings at a time, so a design that depends on the pairing shows there. The mismatch sweep converts the specification's 16 inputs with three fixed-seed mismatch samples at ss_cold and ff_hot, where CI runs the whole converter with mismatch at tt alone. Neither runs in CI. You run them with make, and the figures below come from the runs named above each table.
 
 In every run the capacitor array is the drawn layout, extracted by Magic with capacitance only. The other blocks are schematics, and the routes outside the array are the estimated wire loads of the front end. signoff prints "met on the schematic" for that reason.
 
@@ -76,12 +76,14 @@ Every crossing runs the offset bench without mismatch, the noise bench, and the 
      - low
      - ss_rc_low
 
+The tables below were typed out by ``doc/crossings_tables.py`` from the printouts that the sweeps left in ``build``, and the runs that made them are named above each table.
+
 Conversions
 ~~~~~~~~~~~
 
-The code error is the code minus the floor of the input. The specification allows ±2 LSB at every corner. ``signoff sim`` also prints codes_typical (±1 LSB) at the crossings, because ``--corner`` takes the place of the row's own corners. The top plate must stay between 0 V and vdd. Here top over vdd is its highest excess over the supply, so a negative figure is inside the rail.
+The code error is the code minus the floor of the input. The specification allows ±2 LSB at every corner. ``signoff sim`` also prints codes_typical (±1 LSB) at the crossings, because ``--corner`` takes the place of the row's own corners. The top plate must stay between 0 V and vdd. Top over vdd is its highest excess over the supply, so a negative figure is inside the rail. The plate columns give the lowest bottom plate and the highest bottom plate's excess over vdd, which no row bounds.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings``).
+Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/convert.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -93,127 +95,144 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings``).
      - Lowest top plate (V)
      - Top over vdd (V)
      - Lowest plate (V)
+     - Plate over vdd (V)
    * - ss_cold_1v98
      - 1.5
      - 1
      - 0
      - 0.972
-     - -0.030
-     - -0.259
+     - -0.126
+     - -0.254
+     - 0.025
    * -
      - 127.5
      - 127
      - 0
      - 0.559
-     - -0.674
-     - -0.276
+     - -0.835
+     - -0.271
+     - 0.089
    * -
      - 128.5
      - 128
      - 0
      - 0.980
-     - -0.556
-     - -0.172
+     - -0.554
+     - -0.174
+     - 0.106
    * -
      - 254.5
      - 254
      - 0
      - 0.135
-     - -0.951
-     - -0.046
+     - -0.958
+     - -0.048
+     - 0.106
    * - ff_hot_1v62
      - 1.5
      - 1
      - 0
      - 0.789
-     - -0.027
+     - -0.102
      - -0.367
+     - 0.031
    * -
      - 127.5
      - 127
      - 0
-     - 0.385
-     - -0.580
-     - -0.367
+     - 0.378
+     - -0.695
+     - -0.370
+     - 0.081
    * -
      - 128.5
      - 128
      - 0
-     - 0.800
-     - -0.459
+     - 0.798
+     - -0.456
      - -0.137
+     - 0.089
    * -
      - 254.5
      - 254
      - 0
      - 0.122
-     - -0.769
-     - -0.037
+     - -0.776
+     - -0.040
+     - 0.089
    * - ff_rc_high
      - 1.5
      - 1
      - 0
      - 0.964
-     - -0.013
-     - -0.355
+     - -0.110
+     - -0.360
+     - 0.036
    * -
      - 127.5
      - 127
      - 0
      - 0.557
-     - -0.686
-     - -0.363
+     - -0.855
+     - -0.368
+     - 0.093
    * -
      - 128.5
      - 128
      - 0
-     - 0.977
-     - -0.552
+     - 0.975
+     - -0.549
      - -0.194
+     - 0.121
    * -
      - 254.5
      - 254
      - 0
      - 0.135
-     - -0.942
-     - -0.046
+     - -0.949
+     - -0.048
+     - 0.122
    * - ss_rc_low
      - 1.5
      - 1
      - 0
      - 0.795
-     - -0.066
-     - -0.267
+     - -0.116
+     - -0.269
+     - 0.021
    * -
      - 127.5
      - 127
      - 0
-     - 0.448
-     - -0.582
-     - -0.278
+     - 0.445
+     - -0.677
+     - -0.279
+     - 0.067
    * -
      - 128.5
      - 128
      - 0
      - 0.802
-     - -0.461
-     - -0.192
+     - -0.459
+     - -0.193
+     - 0.066
    * -
      - 254.5
      - 254
      - 0
      - 0.122
-     - -0.781
-     - -0.039
+     - -0.786
+     - -0.042
+     - 0.068
 
-Every code is right and the top plate stays inside the rails at every crossing. The closest approach is 13 mV below vdd at ff_rc_high and 1.5 LSB. The lowest plate is a bottom plate, which dips below ground for under a nanosecond when the bit above it is dropped. In the ff_hot_1v62 conversion of 1.5 LSB bit 6's plate reaches -0.367 V at R3 and stays below -0.2 V for 0.6 ns (the run's ``convert.dat``). No row bounds the bottom plates.
+Every code is right, and the top plate stays at least 0.10 V inside vdd and 0.12 V above ground at every crossing. The bottom plates leave the rails for about a nanosecond at a switching edge: a plate held at ground dips to -0.37 V when the dropped MSB falls, and a plate held at vref rises up to 0.12 V above vdd for about 3 ns when the next bit is set and lifts the top plate (bit 7 at R3 at 254.5 LSB at ff_rc_high, the run's ``convert.dat``). Both stay well under a junction's turn-on voltage. No row bounds the bottom plates.
 
 Comparator
 ~~~~~~~~~~
 
-The flip point is taken without mismatch and must lie within ±0.2 LSB. The noise is the estimate from ``.noise`` and must stay under 0.25 LSB rms.
+The flip point is taken without mismatch and must lie within ±0.2 LSB (offset_systematic). The noise is the estimate from ``.noise`` and must stay under 0.25 LSB rms (comparator_noise). alpha is the share of the top plate's capacitance that the array holds, measured by the noise bench.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/blocks``).
+Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/blocks.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -221,27 +240,32 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/blocks``).
    * - Crossing
      - Flip point (LSB)
      - Noise (LSB rms)
+     - alpha
    * - ss_cold_1v98
-     - -0.055
-     - 0.031
+     - -0.070
+     - 0.029
+     - 0.870
    * - ff_hot_1v62
-     - 0.008
-     - 0.056
+     - -0.023
+     - 0.054
+     - 0.855
    * - ff_rc_high
-     - 0.055
+     - -0.039
      - 0.052
+     - 0.870
    * - ss_rc_low
-     - 0.117
-     - 0.027
+     - -0.148
+     - 0.031
+     - 0.855
 
-Every flip point and every noise figure is met.
+Every flip point and every noise figure is met. The first run of these crossings, with the hold node's capacitor behind one NMOS, put the flip point at -0.34 LSB at ss_rc_low, a miss. The hold node now copies the array's switch paths of the MSB trial, and ``doc/failures.rst`` has the note. The table is the run after that fix.
 
 Over-range input
 ----------------
 
 The overrange bench (``benches/overrange.sp``) converts twice at tt. The first conversion samples an input 50 mV below vss (``side`` = -1) or 50 mV above vref (``side`` = 1). At 9 us, in the bit trials of the first conversion, the source behind the 10 kOhm input resistor steps to ``next_lsb``, which the second conversion samples. The run stops just after the second done. ``whisar/overrange_post.py`` prints both codes, the second code's error and the top plate's extremes over both conversions. The first code must be 0 below the range and 255 above it, and the second must be right.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings/overrange``), at tt with ``next_lsb`` = 127.5.
+Made by ``make crossings`` on 2026-12-25 (``build/crossings/overrange.txt``), at tt with ``next_lsb`` = 127.5.
 
 .. list-table::
    :header-rows: 1
@@ -256,18 +280,224 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/overrange``), at tt 
      - 0
      - 127
      - 0
-     - 0.454
-     - **+0.028, missed**
+     - 0.449
+     - -0.059
    * - 50 mV above vref
      - 255
      - 127
      - 0
      - 0.076
-     - -0.621
+     - -0.760
 
-The codes are right on both sides, and the next conversion is unaffected. The top plate leaves the rails below the range, which is a miss. At the MSB trial (R2, 5.505 us) it overshoots to 1.828 V against a 1.8 V supply for about 1 ns and then settles at 1.723 V (the run's ``overrange.dat``). In-range conversions of 1.5 LSB show the same overshoot of 0.1 V to 0.12 V above the settled level at R2 (the ``convert.dat`` of ss_cold_1v98, ff_hot_1v62 and ff_rc_high), which leaves them 13 mV to 30 mV below vdd. The input 50 mV below vss raises the settled level by about 43 mV, and that margin is gone.
+The codes are right on both sides, the next conversion is unaffected, and the top plate stays inside the rails. An earlier run of this bench, with bit 7's PMOS at 38 um, took the top plate 28 mV above vdd below the range, a miss that ``doc/failures.rst`` records with its fix.
 
 Mismatch sweep
 --------------
 
-MISMATCH
+``make mismatch`` converts the specification's 16 inputs at ss_cold and ff_hot, once without mismatch and with three fixed-seed mismatch samples of the whole converter (signoff's default seed). The codes must lie within ±2 LSB at these corners. The row codes_mismatch in CI runs 127.5 and 128.5 LSB the same way at tt.
+
+Made by ``make mismatch`` on 2026-12-25 (``build/mismatch/CORNER.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (LSB)
+     - Nominal
+     - Sample 1
+     - Sample 2
+     - Sample 3
+   * - ss_cold
+     - 1.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 16.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 31.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 47.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 63.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 64.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 95.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 112.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 127.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 128.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 143.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 160.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 191.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 192.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 223.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 254.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * - ff_hot
+     - 1.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 16.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 31.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 47.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 63.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 64.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 95.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 112.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 127.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 128.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 143.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 160.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 191.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 192.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 223.5
+     - +0
+     - +0
+     - +0
+     - +1
+   * -
+     - 254.5
+     - +0
+     - +0
+     - +0
+     - +0
+
+Every code lies within ±1 LSB of its input, inside the ±2 LSB of codes_corners. The nominal runs and samples 1 and 2 read every input right at both corners. Sample 3 reads one code high at 15 of the 16 inputs at ss_cold and at 10 of them at ff_hot, as a comparator offset of a little over half an LSB would, since it moves every transition the same way. The sweep shows no sample whose error changes sign along the range. Three samples do not make a yield figure, and the datasheet's error budget is not built yet (``signoff/pending``).

@@ -1,19 +1,24 @@
 """Type out the tables of doc/crossings.rst from the printouts of the sweeps.
 
 Reads what ``make crossings`` and ``make mismatch`` left in build/crossings
-and build/mismatch (the lines that ``signoff sim`` prints for each run) and
-prints reStructuredText list tables on standard output. A run line without
-figures, or a missing printout, stops the script with an error.
+and build/mismatch (the lines that ``signoff sim`` prints for each run, and
+the values.csv of each mismatch corner) and prints reStructuredText list tables on standard output. A run line without
+figures, a missing printout or an input without a value stops the script
+with an error.
 
-Usage: python3 doc/crossings_tables.py [BUILD]
+Usage: python3 doc/crossings_tables.py [--build BUILD] [SECTION ...]
+where SECTION is conversions, comparator, overrange or mismatch (all four
+when none is named).
 """
 
+import csv
 import re
 import sys
 from pathlib import Path
 
 CROSSINGS = ["ss_cold_1v98", "ff_hot_1v62", "ff_rc_high", "ss_rc_low"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
+SAMPLES = 3
 RUN_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<where>[^:]*): (?P<figures>.*)$")
 
 
@@ -48,7 +53,7 @@ def parameter(where, name):
 
 def sample(where):
     """The sample number of a run, or 0 for the nominal run."""
-    match = re.search(r"\bsample[ =_]?(\d+)", where)
+    match = re.search(r"\bsample (\d+)", where)
     return int(match[1]) if match else 0
 
 
@@ -66,9 +71,7 @@ def volts(value):
     return f"{float(value):.3f}"
 
 
-def main():
-    build = Path(sys.argv[1] if len(sys.argv) > 1 else "build")
-    print("Conversions\n")
+def conversions(build):
     rows = []
     for crossing in CROSSINGS:
         converts = runs(build / "crossings" / crossing / "convert.txt", "convert")
@@ -84,11 +87,12 @@ def main():
                 volts(figures["plate_min_v"]),
                 volts(figures["plate_over_vdd_v"]),
             ])
-    print(table(["Crossing", "Input (LSB)", "Code", "Code error (LSB)",
-                 "Lowest top plate (V)", "Top over vdd (V)",
-                 "Lowest plate (V)", "Plate over vdd (V)"], rows))
+    return table(["Crossing", "Input (LSB)", "Code", "Code error (LSB)",
+                  "Lowest top plate (V)", "Top over vdd (V)",
+                  "Lowest plate (V)", "Plate over vdd (V)"], rows)
 
-    print("Comparator\n")
+
+def comparator(build):
     rows = []
     for crossing in CROSSINGS:
         path = build / "crossings" / crossing / "blocks.txt"
@@ -97,40 +101,74 @@ def main():
         rows.append([crossing, f"{float(offset['offset_lsb']):.3f}",
                      f"{float(noise['noise_lsb']):.3f}",
                      f"{float(noise['alpha']):.3f}"])
-    print(table(["Crossing", "Flip point (LSB)", "Noise (LSB rms)", "alpha"], rows))
+    return table(["Crossing", "Flip point (LSB)", "Noise (LSB rms)", "alpha"], rows)
 
-    print("Over-range\n")
+
+def overrange(build):
     rows = []
-    overrange = runs(build / "crossings" / "overrange.txt", "overrange")
-    overrange.sort(key=lambda run: parameter(run[0], "side"))
-    for where, figures in overrange:
+    found = runs(build / "crossings" / "overrange.txt", "overrange")
+    found.sort(key=lambda run: parameter(run[0], "side"))
+    for where, figures in found:
         side = parameter(where, "side")
         rows.append(["50 mV below vss" if side < 0 else "50 mV above vref",
                      figures["first_code"], figures["next_code"],
                      figures["next_error_lsb"], volts(figures["top_min_v"]),
                      volts(figures["top_over_vdd_v"])])
-    print(table(["Input", "First code", "Next code", "Next error (LSB)",
-                 "Lowest top plate (V)", "Top over vdd (V)"], rows))
+    return table(["Input", "First code", "Next code", "Next error (LSB)",
+                  "Lowest top plate (V)", "Top over vdd (V)"], rows)
 
-    print("Mismatch\n")
+
+def mismatch(build):
+    """Code errors per input and sample, from the values.csv of each corner.
+
+    The nominal run's error is its codes_corners value, and each sample's is
+    its codes_mismatch value.
+    """
     rows = []
     for corner in MISMATCH_CORNERS:
-        converts = runs(build / "mismatch" / f"{corner}.txt", "convert")
-        codes = {}
-        for where, figures in converts:
-            key = parameter(where, "vin_lsb")
-            codes.setdefault(key, {})[sample(where)] = figures
-        for index, vin in enumerate(sorted(codes)):
-            by_sample = codes[vin]
-            numbers = sorted(by_sample)
-            errors = [int(float(by_sample[n]["code_error_lsb"])) for n in numbers]
-            rows.append([corner if index == 0 else "", f"{vin:g}"]
-                        + [by_sample[n]["code"] for n in numbers]
-                        + [f"{min(errors)} to {max(errors)}"])
-    width = max(len(row) for row in rows)
-    header = ["Corner", "Input (LSB)", "Nominal"] + [
-        f"Sample {n}" for n in range(1, width - 3)] + ["Code error (LSB)"]
-    print(table(header, rows))
+        path = build / "mismatch" / corner / "spec" / "values.csv"
+        if not path.is_file():
+            sys.exit(f"error: {path} is missing")
+        errors = {}
+        with path.open() as handle:
+            for record in csv.DictReader(handle):
+                if record["row"] == "codes_corners":
+                    number = 0
+                elif record["row"] == "codes_mismatch":
+                    number = sample(record["where"])
+                    if number == 0:
+                        sys.exit(f"error: no sample number in '{record['where']}' of {path}")
+                else:
+                    continue
+                vin = parameter(record["where"], "vin_lsb")
+                errors.setdefault(vin, {})[number] = int(float(record["value"]))
+        if not errors:
+            sys.exit(f"error: no code errors in {path}")
+        for index, vin in enumerate(sorted(errors)):
+            by_sample = errors[vin]
+            missing = [n for n in range(SAMPLES + 1) if n not in by_sample]
+            if missing:
+                sys.exit(f"error: {corner} at {vin:g} LSB has no value for run {missing} in {path}")
+            cells = [f"{by_sample[n]:+d}" for n in range(SAMPLES + 1)]
+            rows.append([corner if index == 0 else "", f"{vin:g}"] + cells)
+    header = ["Corner", "Input (LSB)", "Nominal"] + [f"Sample {n}" for n in range(1, SAMPLES + 1)]
+    return table(header, rows)
+
+
+SECTIONS = {"conversions": conversions, "comparator": comparator,
+            "overrange": overrange, "mismatch": mismatch}
+
+
+def main():
+    arguments = sys.argv[1:]
+    build = Path("build")
+    if arguments[:1] == ["--build"]:
+        build = Path(arguments[1])
+        arguments = arguments[2:]
+    for name in arguments or list(SECTIONS):
+        if name not in SECTIONS:
+            sys.exit(f"error: no section {name}")
+        print(SECTIONS[name](build))
 
 
 if __name__ == "__main__":

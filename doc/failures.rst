@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. Every figure here comes from the schematic with estimated wire loads, simulated in ngspice, except the single-device figures, which come from DC operating points of kit devices alone. A hand-run copy is a copy of the project's deck at that corner, edited to write more waveforms or to change one setting, run once with ngspice and not kept in the project.
+Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. The figures of the notes up to the top plate above vdd after R2 and R3 come from the schematic with estimated wire loads, simulated in ngspice. The later notes' figures come from the converter with its capacitor array drawn and extracted and the other blocks schematic. The single-device figures come from DC operating points of kit devices alone. A hand-run copy is a copy of the project's deck at that corner, edited to write more waveforms or to change one setting, run once with ngspice and not kept in the project.
 
 Kit-cell latches flipped by the solver
 --------------------------------------

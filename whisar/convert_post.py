@@ -1,24 +1,13 @@
 """Code and code error of one conversion from the convert bench."""
 
-import os
 import sys
-from pathlib import Path
 
-from whisar.measure import MeasureError, code_error, decode_code, highest_over
-from whisar.wrdata import TableError, column, read_table
+from whisar.measure import code_error, decode_code, highest_over
+from whisar.post import run
+from whisar.wrdata import column
 
 BITS = [f"data{bit}" for bit in range(7, -1, -1)]
 PLATES = [f"xadc.xfront.b{bit}" for bit in "76543210t"]
-
-
-def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"{name} = {text!r} is not a number") from None
 
 
 def figures(table, vdd, vin_lsb):
@@ -43,19 +32,7 @@ def figures(table, vdd, vin_lsb):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = environment_number("SIGNOFF_VDD")
-        vin_lsb = environment_number("SIGNOFF_VIN_LSB")
-        print(f"reading {folder / 'convert.dat'} at vdd = {vdd:g} V, vin = {vin_lsb:g} LSB", file=sys.stderr)
-        results = figures(read_table(folder / "convert.dat"), vdd, vin_lsb)
-    except (MeasureError, TableError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:g}")
-    return 0
-
+    return run("convert.dat", {"SIGNOFF_VDD": "vdd (V)", "SIGNOFF_VIN_LSB": "vin (LSB)"}, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

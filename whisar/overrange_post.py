@@ -1,12 +1,11 @@
 """Codes of the over-range bench's two conversions."""
 
-import os
 import sys
-from pathlib import Path
 
-from whisar.convert_post import BITS, environment_number
-from whisar.measure import MeasureError, code_error, decode_code, highest_over
-from whisar.wrdata import TableError, column, read_table
+from whisar.convert_post import BITS
+from whisar.measure import code_error, decode_code, highest_over
+from whisar.post import run
+from whisar.wrdata import column
 
 
 def figures(table, vdd, next_lsb):
@@ -27,20 +26,7 @@ def figures(table, vdd, next_lsb):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = environment_number("SIGNOFF_VDD")
-        next_lsb = environment_number("SIGNOFF_NEXT_LSB")
-        print(f"reading {folder / 'overrange.dat'} at vdd = {vdd:g} V, next input {next_lsb:g} LSB",
-              file=sys.stderr)
-        results = figures(read_table(folder / "overrange.dat"), vdd, next_lsb)
-    except (MeasureError, TableError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:g}")
-    return 0
-
+    return run("overrange.dat", {"SIGNOFF_VDD": "vdd (V)", "SIGNOFF_NEXT_LSB": "next input (LSB)"}, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,14 +1,13 @@
 """Average supply power over whole conversions of the power bench."""
 
-import os
 import sys
-from pathlib import Path
 
+from whisar.convert_post import BITS
 from whisar.measure import MeasureError, average_power, decode_code, rising_edges
-from whisar.wrdata import TableError, column, read_table
+from whisar.post import run
+from whisar.wrdata import column
 
 CONVERSIONS = 2
-BITS = [f"data{bit}" for bit in range(7, -1, -1)]
 
 
 def figures(table, vdd):
@@ -42,20 +41,7 @@ def figures(table, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        text = os.environ.get("SIGNOFF_VDD")
-        if text is None:
-            raise MeasureError("SIGNOFF_VDD is not set")
-        vdd = float(text)
-        print(f"reading {folder / 'power.dat'} at vdd = {vdd:g} V", file=sys.stderr)
-        results = figures(read_table(folder / "power.dat"), vdd)
-    except (MeasureError, TableError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:g}")
-    return 0
+    return run("power.dat", {"SIGNOFF_VDD": "vdd (V)"}, figures)
 
 
 if __name__ == "__main__":
