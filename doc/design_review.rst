@@ -201,7 +201,7 @@ The first cut was reviewed from its netlists, benches and waveforms, a clean CI 
      - CI time does not fit the rest of the plan
      - A clean CI run took 1414 s and 140 CPU minutes, one conversion 144 s of CPU, and the model, layout, mismatch row and faults add 80 to 230 CPU minutes. The 44 us power bench ran alone at the end.
      - serious
-     - A conversion takes about 60 s of CPU at tt (tmax 20 ns between the timed clock edges), the mismatch row converts only the two MSB-transition inputs, the over-range and crossing runs are make targets, the power bench stops after three conversions, and cap_array.toml runs in about 13 s.
+     - A conversion takes about 67 s of CPU at tt (tmax 20 ns between the timed clock edges; README, Run time), the mismatch row converts only the two MSB-transition inputs, the over-range and crossing runs are make targets, the power bench stops after three conversions, and cap_array.toml runs in about 13 s.
      - CI's wall time and CPU minutes in the README.
      - yes
    * - 21
