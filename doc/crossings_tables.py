@@ -62,8 +62,8 @@ def table(header, rows):
     out = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         for position, cell in enumerate(row):
-            lead = "   * - " if position == 0 else "     - "
-            out.append((lead + str(cell)).rstrip())
+            prefix = "   * - " if position == 0 else "     - "
+            out.append((prefix + str(cell)).rstrip())
     return "\n".join(out) + "\n"
 
 
