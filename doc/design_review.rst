@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, and the first cut of the converter was reviewed once it had run in CI. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, and the crossings added three findings. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -246,3 +246,41 @@ The first cut was reviewed from its netlists, benches and waveforms, a clean CI 
      - signoff/cap_array.toml carries its own three corners, equal to the locked ones.
      - signoff run on cap_array.toml.
      - yes
+
+Found at the crossings
+----------------------
+
+These came from ``make crossings`` and from reading its waveforms (``doc/crossings.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 27
+     - Top plate above vdd on an input below vss
+     - With bit 7's PMOS at 38 um, an input 50 mV below vss took the top plate to 1.828 V against 1.8 V at tt, at the MSB trial (``make crossings``).
+     - serious
+     - Bit 7's PMOS is 19 um, and the top plate overshoots its settled level by 19 mV at the MSB trial.
+     - The overrange bench in ``make crossings``, and top_plate_ceiling.
+     - yes, outside CI for the overrange bench
+   * - 28
+     - Flip point outside ±0.2 LSB at a passive crossing
+     - With the hold capacitor behind one NMOS, the flip point was -0.34 LSB with ss transistors and low passives (``make crossings``).
+     - serious
+     - The hold node copies the array's switch paths of the MSB trial (finding 15).
+     - The offset bench in ``make crossings``, and offset_systematic.
+     - yes, outside CI at the crossings
+   * - 29
+     - Bottom plates outside the rails at switching edges
+     - A plate held at ground reaches -0.41 V for 0.6 ns at ff_hot, and a plate held at vref 0.12 V above vdd for about 3 ns (``doc/failures.rst``).
+     - minor
+     - None: the plates are driven, the charge that flows does not reach the top plate, and a smaller dip would take slew-limited switch drivers.
+     - plate_min_v and plate_over_vdd_v, printed by every convert run, with no row.
+     - printed, not judged

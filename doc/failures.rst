@@ -86,3 +86,12 @@ The hold capacitor sat on one plate behind an always-on NMOS, sized to match the
 Cause: in the MSB trial, where the offset bench decides, bit 7 returns to vref through its HVT PMOS and the other bits to ground through NMOS, and the two kinds do not track over the corners. The comparator's kickback then settled with different time constants on its two inputs. At ss_rc_low the flip point moved from -0.45 LSB to +0.23 LSB as that NMOS went from 9 um to 4.5 um (``signoff sim signoff/crossings/crossings.toml offset --corner ss_rc_low --samples 0`` on copies of the netlist), so no single width could serve every corner.
 
 Fix: cap_hold's units are split in two halves. One sits behind a copy of bit 7's 19 um HVT PMOS to vref, the other behind an NMOS as wide as bits 6 to bt's ground switches together, so the hold node sees the array's paths of the MSB trial at every corner. whisar_frontend passes both widths from its own switch sizes. The flip point is now -0.070 LSB at tt, +0.117 at ss_cold, -0.039 at ff_hot, -0.148 at ss_rc_low, -0.039 at ff_rc_high, -0.070 at ss_cold at 1.98 V and -0.023 at ff_hot at 1.62 V (the same command on a copy of the netlist, and at tt on the project's own).
+
+Bottom plates outside the rails at switching edges (not fixed)
+--------------------------------------------------------------
+
+In the CI run of commit 3417c6a a plate held at ground reached -0.41 V (bit 6 at R3, 127.5 LSB at ff_hot), below -0.2 V for 0.6 ns, and a plate held at vref reached 0.117 V above vdd. At the crossings a plate reached 0.122 V above vdd for about 3 ns (bit 7 at R3, 254.5 LSB at ff_rc_high, ``make crossings``). Both were read in the runs' ``convert.dat``. The hold node stays between 0.76 V and 0.80 V under vdd in the same runs.
+
+Cause: a plate held by its switch follows the top plate through its capacitor until the switch's current catches up. When the dropped MSB falls, the top plate falls by about alpha vref/2 within a nanosecond and drags the held plates below ground. When the next bit is set, it lifts the top plate and the plates held at vref above vdd.
+
+Why not fixed: the plates are driven nodes, so the charge that flows while they are outside the rails does not reach the top plate, which stays inside the rails with at least 0.10 V to spare. At -0.41 V and ff_hot, the off track switch of bit 6 conducts 7 uA from vin into the plate, about 4 fC over 0.6 ns, and the junctions of its PMOS conduct under 0.1 nA (DC operating points of the devices alone at 85 C). vin then has several microseconds to settle before it is sampled again. Slowing the MSB's fall to shrink the dip is the trade that an earlier note shows: with bit 7's NMOS at 1 um, the set bit 6 lifted the top plate above vdd. No row bounds the bottom plates. A bound on them would need slew-limited switch drivers, which the design does not have.
