@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are still schematics with estimated wire loads, and the real-number model does not exist yet. The figures below come from one CI run, `.ci/run` in a clean clone on 2026-12-25 (commit 3417c6a, which the later commits change only in the docs), which ended SIGNOFF OPEN on signoff/whisar.toml and SIGNOFF PASS on signoff/cap_array.toml.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are still schematics with estimated wire loads, and the real-number model does not exist yet. The figures below come from one CI run, `.ci/run` in a clean clone on 2026-12-25 (commit 6099853; an earlier run of commit 3417c6a, with the same circuit, gave the same figures), which ended SIGNOFF OPEN on signoff/whisar.toml and SIGNOFF PASS on signoff/cap_array.toml.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -54,7 +54,7 @@ The crossings of the specification's ranges and the mismatch sweep run outside C
 
 One conversion at tt takes about 67 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 -j 1`, alone on the machine on 2026-12-25, ran the nominal conversion and codes_mismatch's three samples on the extracted array in 267 s of CPU and 269 s of wall time. That is short of the 60 s aimed at. The first cut took 107 s to 144 s. ngspice's `rusage` showed that the transient spent most of its time in device evaluation at 6,028 timepoints, nearly half of them forced by the 5 ns tmax between clock edges where nothing switches, and that subcircuit expansion and parsing scale with the 1,466 transistors of sar_ctrl's kit cells. The timepoint source already keeps the steps short through every clock edge, so tmax went to 20 ns, which took the timepoints to about 3,900 and moved the top plate at each decision by less than 10 µV (a copy of the deck at 5 ns and 25 ns). The logic was left as it is, because its delay chains set the order in which the switches close.
 
-The same CI run took 726 s of wall time (12.1 minutes) and 83 CPU minutes (4913 s user and 63 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. The 54 conversions of the convert bench (48 for the code rows, 6 for codes_mismatch) take about 76 of those minutes, about 85 s each with eight running at once (from the times of each run folder's files). The power bench takes about 3.3 minutes; it started at 500 s, so its last 86 s ran alone. Everything else (installation, synthesis, tests, the offset, noise and comparator-offset runs, the planted faults and signoff/cap_array.toml, whose phases report 12 s) takes the remaining 4 minutes. On 2 cores the same work would take about 42 minutes of wall time if the runs kept both cores busy, inside CI's two hours, and it leaves about 117 of the 200 CPU minutes for the model and the logic.
+The same CI run took 756 s of wall time (12.6 minutes) and 90 CPU minutes (5300 s user and 87 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME; the run of 3417c6a took 726 s and 83 CPU minutes. The 54 conversions of the convert bench (48 for the code rows, 6 for codes_mismatch) take about 84 of those minutes, about 93 s each with eight running at once (from the times of each run folder's files). The power bench takes about 3 minutes; it started at 551 s, so its last 57 s ran alone. Everything else (installation, synthesis, tests, the offset, noise and comparator-offset runs, the planted faults and signoff/cap_array.toml, whose phases report 13 s) takes the remaining 3 minutes. On 2 cores the same work would take about 45 minutes of wall time if the runs kept both cores busy, inside CI's two hours, and it leaves about 110 of the 200 CPU minutes for the model and the logic.
 
 ## Setting up
 
