@@ -14,9 +14,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-# Install the Python packages that the tests use
+# Install the Python packages that the tests and benches use
 setup:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 
 # Convert one input at the typical corner
 SIM_INPUT ?= 127.5

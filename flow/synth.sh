@@ -39,7 +39,7 @@ TMPDIR=/tmp "$YOSYS" -q -l build/synth/yosys.log -s flow/synth.ys \
 
 # Write the SPICE netlist
 echo "synth: kit_netlist to build/spice/sar_ctrl.spice"
-"$PYTHON" -m whisar.kit_netlist build/synth/sar_ctrl.v --kit "$kit_spice" \
+"$PYTHON" -m whisar.kit_netlist build/synth/sar_ctrl.json --kit "$kit_spice" \
     --output build/spice/sar_ctrl.spice
 
 # Check the port order

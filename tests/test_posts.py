@@ -1,65 +1,62 @@
 import pytest
 
-from whisar import convert_post, power_post
+from whisar import convert_bench, convert_post, power_post
 from whisar.measure import MeasureError
+from whisar.wrdata import TableError, read_table
 from tests.waveforms import conversion_table, write_table
 
 
-def run_convert(tmp_path, monkeypatch, capsys, table, vdd="1.8", vin="128.5"):
+def convert_figures(tmp_path, table, vdd=1.8, vin=128.5):
     write_table(tmp_path / "convert.dat", table)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    monkeypatch.setenv("SIGNOFF_VIN_LSB", vin)
-    status = convert_post.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return status, printed
+    printed = convert_post.figures(read_table(tmp_path / "convert.dat"), vdd, vin)
+    return {name: f"{value:g}" for name, value in printed}
 
 
-def test_convert_prints_code_and_signed_error(tmp_path, monkeypatch, capsys):
-    status, printed = run_convert(tmp_path, monkeypatch, capsys, conversion_table([126]))
-    assert status == 0
+def test_convert_prints_code_and_signed_error(tmp_path):
+    printed = convert_figures(tmp_path, conversion_table([126]))
     assert printed["code"] == "126"
     assert printed["code_error_lsb"] == "-2"
 
 
-def test_convert_prints_top_plate_extremes(tmp_path, monkeypatch, capsys):
+def test_convert_prints_top_plate_extremes(tmp_path):
     table = conversion_table([3])
     top = [0.9] * len(table["time"])
     top[10], top[20] = -0.2, 1.7
     table["top"] = top
-    status, printed = run_convert(tmp_path, monkeypatch, capsys, table, vin="3.5")
-    assert status == 0
+    printed = convert_figures(tmp_path, table, vin=3.5)
     assert float(printed["top_min_v"]) == pytest.approx(-0.2)
     assert float(printed["top_max_v"]) == pytest.approx(1.7)
     assert printed["code_error_lsb"] == "0"
 
 
-def test_convert_prints_top_plate_over_vdd(tmp_path, monkeypatch, capsys):
+def test_convert_prints_top_plate_over_vdd(tmp_path):
     table = conversion_table([3], vdd=1.62)
     top = [0.81] * len(table["time"])
     top[30] = 1.70
     table["top"] = top
     table["vdd"][30] = 1.65
-    status, printed = run_convert(tmp_path, monkeypatch, capsys, table, vdd="1.62", vin="3.5")
-    assert status == 0
+    printed = convert_figures(tmp_path, table, vdd=1.62, vin=3.5)
     assert float(printed["top_over_vdd_v"]) == pytest.approx(0.05)
     assert float(printed["top_max_v"]) == pytest.approx(1.70)
 
 
-def test_convert_without_table_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VIN_LSB", "1.5")
-    assert convert_post.main() == 1
-    assert capsys.readouterr().out == ""
+def test_convert_without_table_fails(tmp_path):
+    with pytest.raises(TableError):
+        convert_post.figures(read_table(tmp_path / "convert.dat"), 1.8, 1.5)
 
 
-def test_convert_without_input_parameter_fails(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "convert.dat", conversion_table([3]))
+def test_convert_bench_without_input_parameter_fails(tmp_path, monkeypatch, capsys):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.delenv("SIGNOFF_VIN_LSB", raising=False)
-    assert convert_post.main() == 1
+    assert convert_bench.main() == 1
+    assert capsys.readouterr().out == ""
 
 
 def power_table(vdd_power, vref_power, vcm_power=0.0, codes=(1, 2, 3)):

@@ -1,9 +1,6 @@
-"""Code and code error of one conversion from the convert bench."""
-
-import sys
+"""Code, code error and node extremes of one conversion on transistors."""
 
 from whisar.measure import code_error, decode_code, highest_over
-from whisar.post import run
 from whisar.wrdata import column
 
 BITS = [f"data{bit}" for bit in range(7, -1, -1)]
@@ -29,10 +26,3 @@ def figures(table, vdd, vin_lsb):
         ("plate_min_v", min(min(plate) for plate in plates)),
         ("plate_over_vdd_v", max(highest_over(plate, supply) for plate in plates)),
     ]
-
-
-def main():
-    return run("convert.dat", {"SIGNOFF_VDD": "vdd (V)", "SIGNOFF_VIN_LSB": "vin (LSB)"}, figures)
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -13,6 +13,8 @@ KIT_FILES = [
     "libs.tech/xschem/xschemrc",
     "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
     "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+    "libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+    "libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v",
 ]
 
 SOURCES = [
@@ -29,7 +31,7 @@ SOURCES = [
     "spice/whisar_frontend.spice", "spice/whisar_adc.spice",
     "layout/cap_array.tcl",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
-    "benches/cap_weights.sp",
+    "benches/cap_weights.sp", "benches/model_bench.sv", "model/whisar_model.sv",
     "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/pending",
 ]
 

@@ -1,0 +1,92 @@
+"""The real-number model: its settings from the block simulations, and its runs in Icarus."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from whisar.blocks import ROOT, BlockError, run_deck
+from whisar.linearity import read_codes
+
+UNITS = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt"]
+SOURCES = ["rtl/sar_ctrl.sv", "model/whisar_model.sv", "benches/model_bench.sv"]
+
+
+def block_figures(context):
+    """Run the block simulations that the model takes its settings from."""
+    return {
+        "weights": run_deck(context, "benches/cap_weights.sp", "cap_weights",
+                            [f"c_{unit}_ff" for unit in UNITS]),
+        "offset": run_deck(context, "benches/offset.sp", "offset", ["offset_lsb"]),
+        "noise": run_deck(context, "benches/noise.sp", "noise", ["noise_lsb", "alpha"]),
+    }
+
+
+def settings(blocks, vdd, temp, seed):
+    """The model's plusargs from the block figures.
+
+    The top plate's parasitic follows from the measured attenuation,
+    alpha = C_array / (C_array + C_p). The offset bench's flip point holds the
+    comparator's offset and bit 7's share of the array, 256 C_b7 / C_array - 128
+    LSB, which the model adds from its own capacitances, so that share is
+    taken out.
+    """
+    capacitance = {unit: blocks["weights"][f"c_{unit}_ff"] for unit in UNITS}
+    if min(capacitance.values()) <= 0:
+        raise BlockError(f"a bit capacitance is not positive: {capacitance}")
+    c_array = sum(capacitance.values())
+    alpha = blocks["noise"]["alpha"]
+    if not 0 < alpha < 1:
+        raise BlockError(f"alpha = {alpha:g} is outside 0 to 1")
+    noise_lsb = blocks["noise"]["noise_lsb"]
+    if noise_lsb < 0:
+        raise BlockError(f"noise_lsb = {noise_lsb:g} is negative")
+
+    values = {f"c_{unit}_ff": capacitance[unit] for unit in UNITS}
+    values["c_parasitic_ff"] = c_array * (1 / alpha - 1)
+    values["offset_lsb"] = blocks["offset"]["offset_lsb"] - (256 * capacitance["b7"] / c_array - 128)
+    values["noise_lsb"] = noise_lsb
+    values["vdd"] = vdd
+    values["temp"] = temp
+    values["seed"] = seed
+    return values
+
+
+def build(folder):
+    """Compile the model and its bench with the kit's cell models."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
+    cells = kit / "libs.ref/sky130_fd_sc_hd/verilog"
+    files = [cells / "primitives.v", cells / "sky130_fd_sc_hd.v", *(ROOT / source for source in SOURCES)]
+    for file in files:
+        if not file.is_file():
+            raise BlockError(f"{file}: no such file")
+    program = Path(folder) / "model.vvp"
+    log = Path(folder) / "model_build.log"
+    print(f"model: iverilog to {program}", file=sys.stderr)
+    with open(log, "w") as output:
+        result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
+                                 "-o", str(program), "-s", "model_bench", *map(str, files)],
+                                stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not program.is_file():
+        raise BlockError(f"iverilog exited with {result.returncode}, see {log}")
+    return program
+
+
+def run(program, values, name, **record):
+    """Run one record of the model bench and return its codes."""
+    folder = Path(program).parent
+    codes = folder / f"{name}.codes"
+    codes.unlink(missing_ok=True)
+    arguments = [f"+{key}={value}" for key, value in {**values, **record}.items()]
+    log = folder / f"{name}.log"
+    print(f"model: {name}, {record}, log in {log}", file=sys.stderr)
+    with open(log, "w") as output:
+        result = subprocess.run(["vvp", "-n", str(program), f"+codes={codes.name}", *arguments],
+                                cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower():
+        raise BlockError(f"model {name} failed with status {result.returncode}, see {log}")
+    found = read_codes(codes)
+    if len(found) != record.get("conversions", 1):
+        raise BlockError(f"model {name} wrote {len(found)} codes, not {record.get('conversions', 1)}")
+    return found
