@@ -88,7 +88,7 @@ def budget(runs):
     }
 
 
-def table(budgets):
+def table(budgets, source):
     corners = list(budgets)
     rows = [
         ("Attenuation alpha", "alpha", "{:.3f}"),
@@ -105,7 +105,8 @@ def table(budgets):
         ("Measured largest abs(INL) (LSB)", "inl_lsb", "{:.3f}"),
         ("Measured lowest SNDR (dB)", "measured_sndr_db", "{:.2f}"),
     ]
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Term"]
+    lines = [f".. Typed out by doc/error_budget.py from {source}. Rerun it rather than editing this file.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Term"]
     lines += [f"     - {corner}" for corner in corners]
     for label, key, style in rows:
         lines.append(f"   * - {label}")
@@ -139,7 +140,7 @@ def main(argv=None):
         return 1
 
     print(f"error_budget: {len(folders)} runs at {', '.join(budgets)} from {arguments.runs}", file=sys.stderr)
-    sys.stdout.write(table(budgets))
+    sys.stdout.write(table(budgets, arguments.runs))
     return 0
 
 

@@ -9,7 +9,7 @@ from whisar.blocks import ROOT, BlockError, run_deck
 from whisar.linearity import read_codes
 
 UNITS = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt"]
-SOURCES = ["rtl/sar_ctrl.sv", "model/whisar_model.sv", "benches/model_bench.sv"]
+SOURCES = ["rtl/sar_ctrl.sv", "model/whisar_model.sv"]
 
 
 def block_figures(context):
@@ -52,23 +52,25 @@ def settings(blocks, vdd, temp, seed):
     return values
 
 
-def build(folder):
-    """Compile the model and its bench with the kit's cell models."""
+def build(folder, top="model_bench"):
+    """Compile a bench of benches/ with sar_ctrl, the model and the kit's cell models."""
     kit = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
     cells = kit / "libs.ref/sky130_fd_sc_hd/verilog"
-    files = [cells / "primitives.v", cells / "sky130_fd_sc_hd.v", *(ROOT / source for source in SOURCES)]
+    sources = [*SOURCES, f"benches/{top}.sv"]
+    files = [cells / "primitives.v", cells / "sky130_fd_sc_hd.v", *(ROOT / source for source in sources)]
     for file in files:
         if not file.is_file():
             raise BlockError(f"{file}: no such file")
-    program = Path(folder) / "model.vvp"
-    log = Path(folder) / "model_build.log"
+    program = Path(folder) / f"{top}.vvp"
+    program.unlink(missing_ok=True)
+    log = Path(folder) / f"{top}_build.log"
     print(f"model: iverilog to {program}", file=sys.stderr)
     with open(log, "w") as output:
         result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-                                 "-o", str(program), "-s", "model_bench", *map(str, files)],
+                                 "-o", str(program), "-s", top, *map(str, files)],
                                 stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not program.is_file():
-        raise BlockError(f"iverilog exited with {result.returncode}, see {log}")
+        raise BlockError(f"iverilog exited with {result.returncode} on {top}, see {log}")
     return program
 
 
