@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, and the crossings added three findings. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, and building the model, the logic bench and the flow added three more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -43,22 +43,22 @@ First review
      - Through 10 kOhm the bottom plates cannot follow a kick, so the flip point is about 4 LSB from the converter's.
      - serious
      - The offset bench runs the converter's own sequence on the front end and bisects on vin.
-     - comparator_offset, 30 samples, and model_agreement once the model exists.
-     - offset yes, model no
+     - comparator_offset, 30 samples, and model_agreement, whose convert runs take the model's offset from this bench.
+     - yes
    * - 5
      - Seven bit cycles in six clocks
      - Read literally, the timing table gives an 11-clock conversion.
      - minor
      - R3 sets the bit 6 trial, and F3 to R9 carry bits 6 to 1.
-     - The logic bench counts ten clocks from one done to the next.
-     - no
+     - The logic bench checks that done comes exactly ten clocks after the one before.
+     - yes
    * - 6
      - data and bit 0 on one edge
      - A register-to-register design copies bit 0's trial value, so 16.5 LSB reads 17.
      - minor
      - data loads bits 7 to 1 from registers and bit 0 straight from the latch at R10.
-     - The convert bench prints the raw code, and the logic bench once it exists.
-     - convert yes, logic no
+     - The convert bench prints the raw code, and the logic bench converts every code centre.
+     - yes
    * - 7
      - Two half-width dummies
      - Together they take back twice the switch's charge, about 0.15 LSB.
@@ -78,15 +78,15 @@ First review
      - A stuck bit 0 passes both code rows.
      - minor
      - Every code exact is the target at tt, the convert bench prints the raw code, and a code off by one is a design failure note.
-     - The printed code, and the logic bench once it exists.
-     - code yes, logic no
+     - The printed code, and the logic bench, which converts every code centre to its code.
+     - yes
    * - 10
      - Reset released on a clock edge
      - A release at 1 us meets the rising edge inside the flip-flops' recovery window.
      - minor
      - rst_n is released at 1.25 us, and sar_ctrl synchronises rst_n and start with two flip-flops each.
-     - Every transistor bench, and the logic reset test once it exists.
-     - benches yes, logic no
+     - Every transistor bench, the logic bench's resets within a conversion, and the reset test.
+     - yes
    * - 11
      - Comparator fault could pass
      - A pair at minimum length alone raises the offset only to about 0.73 LSB.
@@ -99,15 +99,15 @@ First review
      - Model runs at ss_cold and ff_hot would use tt offsets.
      - minor
      - Each model sample runs its block simulations with that corner's mismatch models.
-     - model_dnl, model_inl and model_sndr at three corners.
-     - no
+     - model_dnl, model_inl and model_sndr at three corners, each sample running its own block simulations.
+     - yes
    * - 13
      - Power budget low, clock edges slow
      - About 30 flip-flops alone draw 1.2 uW to 1.6 uW, and 5 ns clock edges exceed the cells' transition limit.
      - minor
      - The budget is 4.3 uW, and clk enters through a kit clock buffer.
-     - power_typical and power_stretch, and the flow's timing rows once the flow exists.
-     - power yes, flow no
+     - power_typical and power_stretch, and the flow's five rows.
+     - yes
 
 Second review
 -------------
@@ -149,8 +149,8 @@ Second review
      - A signed gap of -3 LSB would pass a row that has only a maximum.
      - minor
      - model_gap_lsb is defined as the absolute difference between the model's code and the transistors' code.
-     - model_agreement, with tests of the difference in both directions, once the model exists.
-     - no
+     - model_agreement, and tests of the difference in both directions (tests/test_linearity.py).
+     - yes
 
 Found after the first design
 ----------------------------
@@ -284,3 +284,40 @@ These came from ``make crossings`` and from reading its waveforms (``doc/crossin
      - None: the plates are driven, the charge that flows does not reach the top plate, and a smaller dip would take slew-limited switch drivers.
      - plate_min_v and plate_over_vdd_v, printed by every convert run, with no row.
      - printed, not judged
+
+Found while building the model and the logic
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 30
+     - The stock flow rebuilds the switch timing
+     - With the flow's defaults, 39 of the 64 kit cells that sar_ctrl instantiates by hand (the clock buffer and all 38 delay cells) were removed and 31 buffers were put on the switch drivers' outputs, which changes the order in which the switches close.
+     - serious
+     - The flow sets those cells and the nets they drive dont_touch after synthesis, buffers only the input ports, and builds no clock tree under clk_buf or data_clk. Its script then checks that all 64 instances keep their masters.
+     - The flow bench, which prints no figure if one of the 64 changed.
+     - yes
+   * - 31
+     - Bench clock edges beyond the clock buffer's characterised range
+     - The benches' 5 ns clock edges (about 3 ns from 20% to 80%) exceed clkbuf_2's 1.5 ns maximum input transition, so timing at that pin would be extrapolated.
+     - minor
+     - None in the macro. The flow times the clock with 1 ns edges, and every transistor bench converts with the 5 ns edges at every corner. The datasheet gives both.
+     - The flow's setup and hold rows, and codes_typical and codes_corners.
+     - yes
+   * - 32
+     - The offset bench's flip point holds bit 7's share of the array
+     - The MSB decision flips where the comparator's offset and the ratio of bit 7 to the array meet, so a model that takes the flip point as the comparator's offset and also draws bit 7 from the extracted array counts the MSB's mismatch twice.
+     - minor
+     - The model takes 256 C_b7 / C_array - 128 LSB, from the same run's extracted array, out of the flip point.
+     - tests/test_model.py, with the share in both directions, and model_agreement.
+     - yes
+
