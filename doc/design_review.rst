@@ -229,9 +229,9 @@ The first cut was reviewed from its netlists, benches and waveforms, a clean CI 
      - The first command fails on a fresh machine
      - ``make sim`` exits 2 after a right conversion, because model_agreement is not measured yet.
      - minor
-     - It will exit 0 once the convert bench prints model_gap_lsb.
+     - The convert bench prints model_gap_lsb, and ``make sim`` in a fresh clone exited 0 after converting 127.5 LSB to 127 on transistors and in the model.
      - ``make sim``.
-     - no, the model is not built
+     - yes, outside CI
    * - 25
      - Comparator fault cannot name comparator_noise
      - With the pair at minimum width and length the offset sigma was 3.8 LSB but the noise only 0.03 to 0.14 LSB.
