@@ -95,3 +95,21 @@ In the CI run of commit 3417c6a a plate held at ground reached -0.41 V (bit 6 at
 Cause: a plate held by its switch follows the top plate through its capacitor until the switch's current catches up. When the dropped MSB falls, the top plate falls by about alpha vref/2 within a nanosecond and drags the held plates below ground. When the next bit is set, it lifts the top plate and the plates held at vref above vdd.
 
 Why not fixed: the plates are driven nodes, so the charge that flows while they are outside the rails does not reach the top plate, which stays inside the rails with at least 0.10 V to spare. At -0.41 V and ff_hot, the off track switch of bit 6 conducts 7 uA from vin into the plate, about 4 fC over 0.6 ns, and the junctions of its PMOS conduct under 0.1 nA (DC operating points of the devices alone at 85 C). vin then has several microseconds to settle before it is sampled again. Slowing the MSB's fall to shrink the dip is the trade that an earlier note shows: with bit 7's NMOS at 1 um, the set bit 6 lifted the top plate above vdd. No row bounds the bottom plates. A bound on them would need slew-limited switch drivers, which the design does not have.
+
+Stock flow rebuilt the switch timing
+------------------------------------
+
+With the stock OpenROAD flow's defaults, sar_ctrl routed and met timing, but its final netlist had lost 39 of the 64 kit cells that the RTL places by hand, the clock buffer and all 38 delay cells, and held 31 new buffers on the switch drivers' outputs (the flow bench's first runs, read in the flow's 6_final.v).
+
+Cause: the flow's floorplan and placement scripts call remove_buffers, to which the delay cells and the clock buffer are buffers like any other, and the flow buffers every port. The delay chains are what order the switches, so such a netlist would close a set bit's vref path with a dropped bit's ground path still open.
+
+Fix: the flow sets the 64 cells and the nets they drive dont_touch right after synthesis, buffers only the input ports, and builds no clock tree under clk_buf or data_clk, so the clock buffer drives every register as in the simulated netlist. The flow script then checks that each of the 64 instances is in the final netlist with its master, and prints no figure if one is not. In the CI run of commit 53737d0 all 64 were present.
+
+Model ramp too slow for CI
+--------------------------
+
+The first model bench took 90 s of CPU for the ramp of 8320 conversions and 51 s for the sine, alone on the machine, against 0.7 s for 1000 conversions of a DC input. Thirty model runs and the planted fault's thirty more would have cost over 140 CPU minutes.
+
+Cause: the model's bottom plates followed vin, so every 10 ns step of the testbench's input woke the block that sets all nine plates.
+
+Fix: each plate now records only its path (input, reference, ground or open), and the model reads vin when the top-plate switch opens and when a plate leaves the input. The testbench steps the input every 50 ns, which shifts every sampling instant by the same time and keeps the ramp linear and the sine coherent. With the 10 ns input step the ramp then took 10 s and the sine 6 s, and with the 50 ns step the ramp took 5.5 s (the model alone at tt). A model run with its block simulations takes about 18 s (the CI run of commit 53737d0).

@@ -1,7 +1,6 @@
 """Plot one conversion on transistors."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from matplotlib.ticker import MultipleLocator
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from whisar.convert_post import BITS
 from whisar.measure import MeasureError, decode_code, rising_edges
+from plot_common import deck_parameter
 from whisar.wrdata import TableError, column, read_table
 
 RUN = "build/signoff/whisar/spec/convert/tt_vin_lsb_127.5"
@@ -28,19 +28,6 @@ LIGHT = ["3", "2", "1", "0", "t"]
 WIDTH = 8
 HEIGHT = 5
 DPI = 100
-
-
-def deck_parameter(header, name):
-    """The value of .param NAME=VALUE in the run's header."""
-    if not header.is_file():
-        raise TableError(f"{header}: no such header")
-    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", header.read_text(), re.MULTILINE)
-    if not match:
-        raise TableError(f"{header}: no .param {name}")
-    try:
-        return float(match[1])
-    except ValueError:
-        raise TableError(f"{header}: .param {name} = {match[1]!r} is not a number") from None
 
 
 def main():

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from whisar.linearity import LinearityError, linearity, read_codes
 
-RUN = "build/signoff/whisar/spec/model/tt"
+RUN = "build/signoff/whisar/spec/model/tt_sample_1"
 RECORD = "ramp.codes"
 PNG = "doc/linearity.png"
 DNL_LIMIT = 0.5

@@ -1,7 +1,6 @@
 """Plot the converter's power by source."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from whisar import power_post
 from whisar.measure import MeasureError
+from plot_common import deck_parameter
 from whisar.wrdata import TableError, read_table
 
 RUN = "build/signoff/whisar/spec/power/tt"
@@ -25,19 +25,6 @@ APART = ("vcm\n(not counted)", "power_vcm_uw", "0.7")
 WIDTH = 8
 HEIGHT = 5
 DPI = 100
-
-
-def deck_parameter(deck, name):
-    """The value of .param NAME=VALUE in the run's deck."""
-    if not deck.is_file():
-        raise TableError(f"{deck}: no such deck")
-    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", deck.read_text(), re.MULTILINE)
-    if not match:
-        raise TableError(f"{deck}: no .param {name}")
-    try:
-        return float(match[1])
-    except ValueError:
-        raise TableError(f"{deck}: .param {name} = {match[1]!r} is not a number") from None
 
 
 def main():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from whisar.linearity import LinearityError, read_codes
 from whisar.spectrum import SpectrumError, enob, sndr_db
 
-RUN = "build/signoff/whisar/spec/model/tt"
+RUN = "build/signoff/whisar/spec/model/tt_sample_1"
 RECORD = "sine.codes"
 PNG = "doc/spectrum.png"
 CYCLES = 2039

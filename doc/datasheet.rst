@@ -1,0 +1,242 @@
+whisar datasheet
+================
+
+whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.8 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
+
+How it works
+------------
+
+The input is sampled on the bottom plates of a binary-weighted array of 256 MIM units (cap_mim_m3_1, 3 x 3 µm, about 21 fF each, 5.4 pF in all at the typical corner) while the top plate is held at vcm. The top-plate switch opens first, on a falling clock edge, so the sampled charge does not depend on the input switches' charge injection. On the next rising edge the bottom plates go straight to the MSB trial: bit 7 to vref and the rest to ground. The top plate then sits at vcm + α(vref/2 - vin), where α, the array's share of the top plate's capacitance, is about 0.86. Each later trial adds α·vref·C\ :sub:`i`/C\ :sub:`array`.
+
+A StrongARM comparator compares the top plate with a hold node, a capacitor that matches the top plate in capacitance and in the switch paths behind its plates and is sampled to vcm on the same edge, so kickback and charge injection are common mode. The comparator strobes while the clock is low and drops the bit under trial when the top plate is above the hold node. The control logic, synthesised to sky130_fd_sc_hd, registers each decision on the next rising edge and sets the next trial. Delay chains of kit cells order the switches so that a dropped bit's plate falls before the next bit's plate rises, which keeps the top plate inside the rails.
+
+The code is floor(vin/LSB), with LSB = vref/256 (7.03 mV at 1.8 V). α scales only the signal at the comparator, so it causes no gain error, but the comparator's offset and noise are divided by α when referred to the input. Every figure below is referred to the input.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, shared by the analog blocks and the logic
+   * - vref
+     - analog in
+     - Reference, equal to vdd, through at most 100 Ω
+   * - vcm
+     - analog in
+     - vdd/2 through at most 1 kΩ, the reset level of the top plate and the hold node
+   * - vin
+     - analog in
+     - 0 V to vref, from a source of at most 10 kΩ
+   * - clk
+     - in
+     - 1 MHz, 50% duty, into a kit clock buffer (clkbuf_2)
+   * - rst_n
+     - in
+     - Active low, asserted asynchronously, released through a two-stage synchroniser
+   * - start
+     - in
+     - Synchronised by two flip-flops. Held high, the macro converts back to back at clk/10
+   * - data[7:0]
+     - out
+     - The code, loaded on the rising edge at which done rises, and held until the next one. 0 during reset
+   * - done
+     - out
+     - High for one clock when data has been loaded
+
+Timing
+------
+
+R and F are the rising and falling edges of clk, numbered from the start of a conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - R0
+     - data and done update, the trial switches open, and the top plate and the bottom plates start to track vin
+   * - F1
+     - The top-plate switch opens: the input is sampled
+   * - R2
+     - The input switches open, and the MSB trial starts
+   * - F2
+     - The comparator decides bit 7
+   * - R3 to R9
+     - Each edge registers the last decision and sets the next trial. F3 to F9 decide bits 6 to 0
+   * - R10
+     - data loads the code and done rises. This edge is R0 of the next conversion
+
+The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates, so a 10 kΩ source settles with 29 time constants to spare. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
+
+Electrical characteristics
+--------------------------
+
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit 53737d0 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
+
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Code error
+     - 16 DC inputs at code centres
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±1 LSB at tt, ±2 LSB at every corner
+     - Extracted
+   * - Code error with mismatch
+     - 127.5 and 128.5 LSB, 3 samples
+     - 0 to +1 LSB
+     -
+     -
+     - ±2 LSB
+     - Extracted
+   * - Model against transistors
+     - Same 16 inputs
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - at most 1 LSB
+     - Model and extracted
+   * - Largest abs(DNL)
+     - Ramp of 8320 conversions, 10 samples
+     - 0.157 LSB
+     - 0.125 LSB
+     - 0.188 LSB
+     - at most 0.5 LSB
+     - Model
+   * - Largest abs(INL)
+     - Same ramp, end-point
+     - 0.156 LSB
+     - 0.132 LSB
+     - 0.156 LSB
+     - at most 0.75 LSB
+     - Model
+   * - SNDR, lowest
+     - 49.78 kHz, -0.28 dBFS, 4096 conversions, 10 samples
+     - 49.51 dB
+     - 49.42 dB
+     - 49.46 dB
+     - at least 46.9 dB
+     - Model
+   * - Power, vdd and vref
+     - Ramp of conversions at 100 kS/s
+     - 2.78 µW (vdd 1.26, vref 1.52)
+     -
+     -
+     - at most 10 µW, stretch 6 µW
+     - Extracted
+   * - Comparator offset, sigma
+     - 30 samples at 1.62 V
+     - 0.49 LSB
+     -
+     -
+     - at most 1 LSB
+     - Extracted
+   * - MSB flip point without mismatch
+     - Offset bench
+     - -0.070 LSB
+     - +0.117 LSB
+     - -0.039 LSB
+     - ±0.2 LSB
+     - Extracted
+   * - Comparator noise
+     - .noise estimate at a decision
+     - 0.040 LSB rms
+     - 0.031 LSB rms
+     - 0.053 LSB rms
+     - at most 0.25 LSB rms
+     - Extracted
+   * - Lowest top plate
+     - 16 inputs
+     - 0.129 V
+     - 0.111 V
+     - 0.149 V
+     - at least 0 V
+     - Extracted
+   * - Highest top plate, above vdd
+     - 16 inputs
+     - -0.110 V
+     - -0.104 V
+     - -0.128 V
+     - at most 0 V
+     - Extracted
+   * - Bit weight error, largest
+     - Array alone, 30 samples
+     - 0.059 LSB, the largest of 30 samples at each corner (ff_hot)
+     -
+     -
+     - at most 0.25 LSB
+     - Extracted array
+   * - α
+     - Noise bench, vref step
+     - 0.864
+     - 0.870
+     - 0.856
+     -
+     - Extracted
+
+The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.16 ns at tt), then divided by α and the LSB.
+
+The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 41.6 ns of setup slack and 0.38 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 47.1 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 64 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+
+Error budget
+------------
+
+The table sets each error source, computed from the design's own figures, against the measured DNL, INL and SNDR. Each column takes its capacitances, α, comparator offset and noise from the block simulations of the ten model runs at that corner in the CI run above, and the largest or lowest measured figure over the same runs.
+
+.. include:: error_budget.rst
+
+kT/C is that of the top plate and the hold node, each sampled once, divided by α. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the samples (0.51 to 0.58 LSB) is what makes one sample in three read 127.5 LSB as 128, and the model, with that sample's offset, reads the same code. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
+
+The measured DNL of 0.09 to 0.19 LSB is larger than the mismatch alone would give. The ramp puts 32 conversions in each code, so one conversion is 0.031 LSB, and the comparator noise moves each transition by a few conversions, so the worst of 254 codes reads several conversions off. The record's resolution and the noise, not the array, set the measured DNL, and both leave more than half of the limit.
+
+The specification sets the unit near 20 fF, and at that size both the unit mismatch and kT/C leave wide margins. The table below shows what other unit sides would give, scaled from the typical corner. A larger unit would also slow the sampling through a 10 kΩ source, whose time constant is 51 ns with the drawn array.
+
+.. include:: error_budget_area.rst
+
+Plots
+-----
+
+Each plot is made by the script of the same name in ``doc/`` from the output of the CI run above (``build/signoff/whisar/spec`` of the clean clone).
+
+.. figure:: linearity.png
+
+   DNL and INL of the model at tt, mismatch sample 1, from its ramp (``doc/plot_linearity.py``).
+
+.. figure:: spectrum.png
+
+   Spectrum of the model's sine at tt, mismatch sample 1 (``doc/plot_spectrum.py``).
+
+.. figure:: conversion.png
+
+   One conversion of 127.5 LSB on transistors at tt, with the extracted array (``doc/plot_conversion.py``). The top plate approaches the hold node from below, trial by trial. The bottom plates leave the rails for under a nanosecond at the switching edges (down to -0.41 V and up to 0.12 V above vdd over all corners). They are driven nodes and the sampled charge does not see it. No row bounds them.
+
+.. figure:: power.png
+
+   Average power by source at tt (``doc/plot_power.py``).
+
+.. figure:: cap_array.png
+
+   The capacitor array as drawn in Magic: 16 x 16 units in common centroid inside a ring of dummy units (``doc/plot_layout.py``).
+
+Integrating whisar
+------------------
+
+Only the capacitor array is drawn. The switches, the comparator and the logic are schematics and kit cells with estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
+
+Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255, and the conversion after it reads right (``make crossings``, recorded in ``doc/crossings.rst``). The plots need matplotlib, which only the scripts in ``doc/`` import.

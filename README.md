@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are still schematics with estimated wire loads, and the real-number model does not exist yet. The figures below come from one CI run, `.ci/run` in a clean clone on 2026-12-25 (commit 6099853; an earlier run of commit 3417c6a, with the same circuit, gave the same figures), which ended SIGNOFF OPEN on signoff/whisar.toml and SIGNOFF PASS on signoff/cap_array.toml.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes its capacitances, comparator offset and noise from block simulations at the same corner and mismatch sample, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 53737d0 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -31,34 +31,50 @@ The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units
 |---|---|---|---|
 | codes_typical | ±1 LSB, 16 inputs at tt | 0 LSB at every input | extracted array, other blocks schematic |
 | codes_corners | ±2 LSB, 16 inputs at tt, ss_cold and ff_hot | 0 LSB at all 48 runs | extracted array, other blocks schematic |
+| model_agreement | at most 1 LSB, the same 48 runs | 0 LSB at all 48 runs | model against extracted array |
 | top_plate_floor | at least 0 V, on the 48 convert runs | 0.111 V (ss_cold, 254.5 LSB) | extracted array, other blocks schematic |
 | top_plate_ceiling | at most 0 V above vdd, on the 48 convert runs | -0.104 V (ss_cold, 1.5 LSB) | extracted array, other blocks schematic |
-| codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 to +1 LSB (+1 at 127.5 LSB, sample 3) | extracted array, other blocks schematic |
+| codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 to +1 LSB (+1 in sample 3, where the model reads the same code) | extracted array, other blocks schematic |
 | power_typical | at most 10 µW at tt | 2.78 µW: vdd 1.26 µW, vref 1.52 µW (vcm -0.21 µW apart) | extracted array, other blocks schematic |
 | power_stretch (stretch) | at most 6 µW at tt | 2.78 µW | extracted array, other blocks schematic |
 | comparator_offset | sigma at most 1 LSB, 30 samples at 1.62 V | 0.49 LSB (tt) | front end with the extracted array, other blocks schematic |
 | comparator_noise | at most 0.25 LSB rms, an estimate from .noise | 0.053 LSB rms (ff_hot), 0.031 at the least | front end with the extracted array, other blocks schematic |
 | offset_systematic | ±0.2 LSB without mismatch | +0.117 LSB (ss_cold), -0.070 at the least | front end with the extracted array, other blocks schematic |
 | offset_repeat | at most 1 µV | 0 µV in every sample | front end with the extracted array, other blocks schematic |
+| model_dnl | at most 0.5 LSB, 10 samples at each corner | 0.188 LSB (ff_hot, sample 10) | model |
+| model_inl | at most 0.75 LSB, 10 samples at each corner | 0.156 LSB (tt, sample 5) | model |
+| model_sndr | at least 46.9 dB, 10 samples at each corner | 49.42 dB (ss_cold, sample 2) | model |
+| logic_bench | no failure | 0 failures | RTL and model in Icarus |
+| logic_reset | no unknown output | 0 | RTL and model in Icarus |
+| flow_routing | no violation | 0 | stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns, 5% derate | 41.6 ns, 0.38 ns | stock OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns, 5% derate | 47.1 ns, 0.12 ns | stock OpenROAD flow |
 | bit_weights (cap_array.toml) | at most 0.25 LSB, 30 samples at each corner | 0.059 LSB (ff_hot, sample 23) | extracted array alone |
-| model_agreement, model_dnl, model_inl, model_sndr | see the limits file | not measured: the model is not built | |
-| logic_bench, logic_reset and the five flow rows | see the limits file | not measured: not built | |
 
-The power was 2.46 µW (vref 1.20 µW) with the schematic array at commit ee1ad06 (`signoff sim signoff/whisar.toml power --corner tt`, 2026-12-25). vref's share rose to 1.52 µW with the drawn array's extraction and the narrower bit-7 PMOS; the same bench with the hold node's former single NMOS gave 2.779 µW, so the hold node's paths did not move it.
+The planted faults comparator_pair (caught by comparator_offset at 5.1 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.97 to 1.03 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures) and fault_layout_bit_line (caught by LVS of cap_array) ran in the same CI run and were caught. `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.41 V, below -0.2 V for 0.6 ns, and a plate at vref up to 0.12 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
 
-Every row that is not met stands in `signoff/pending`, which CI prints, with the datasheet and the two planted faults of the model and the logic. The planted faults comparator_pair (the comparator's input pair at minimum size, caught by comparator_offset) and fault_layout_bit_line (one unit on the wrong bit line, caught by LVS of cap_array) ran in the same CI run and were caught. The same conversions put a bottom plate held at ground as low as -0.41 V, below -0.2 V for 0.6 ns, when the dropped MSB falls (bit 6 at R3, 127.5 LSB at ff_hot), and a plate at vref up to 0.12 V above vdd when the next bit lifts the top plate. No row bounds the bottom plates; `doc/failures.rst` and `doc/crossings.rst` explain both.
-
-The crossings of the specification's ranges and the mismatch sweep run outside CI, as `make crossings` and `make mismatch`, and `doc/crossings.rst` records them.
+The crossings of the specification's ranges and the mismatch sweep run outside CI, as `make crossings` and `make mismatch`, and `doc/crossings.rst` records them. They ran before the convert bench became a command with the model, on the same circuit.
 
 ### Run time
 
-One conversion at tt takes about 67 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 -j 1`, alone on the machine on 2026-12-25, ran the nominal conversion and codes_mismatch's three samples on the extracted array in 267 s of CPU and 269 s of wall time. That is short of the 60 s aimed at. The first cut took 107 s to 144 s. ngspice's `rusage` showed that the transient spent most of its time in device evaluation at 6,028 timepoints, nearly half of them forced by the 5 ns tmax between clock edges where nothing switches, and that subcircuit expansion and parsing scale with the 1,466 transistors of sar_ctrl's kit cells. The timepoint source already keeps the steps short through every clock edge, so tmax went to 20 ns, which took the timepoints to about 3,900 and moved the top plate at each decision by less than 10 µV (a copy of the deck at 5 ns and 25 ns). The logic was left as it is, because its delay chains set the order in which the switches close.
+One conversion at tt takes about 67 s of CPU on one thread (`signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 -j 1`, alone on the machine, before the convert bench ran the model too). ngspice's `rusage` showed that the transient spends most of its time in device evaluation, at about 3,900 timepoints with tmax at 20 ns between the clock edges that the timepoint source keeps short, and that subcircuit expansion and parsing scale with the 1,466 transistors of sar_ctrl's kit cells. The logic was left as it is, because its delay chains set the order in which the switches close. The convert bench now also runs the capacitor, offset and noise decks and one conversion of the model, about 15 s more.
 
-The same CI run took 756 s of wall time (12.6 minutes) and 90 CPU minutes (5300 s user and 87 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME; the run of 3417c6a took 726 s and 83 CPU minutes. The 54 conversions of the convert bench (48 for the code rows, 6 for codes_mismatch) take about 84 of those minutes, about 93 s each with eight running at once (from the times of each run folder's files). The power bench takes about 3 minutes; it started at 551 s, so its last 57 s ran alone. Everything else (installation, synthesis, tests, the offset, noise and comparator-offset runs, the planted faults and signoff/cap_array.toml, whose phases report 13 s) takes the remaining 3 minutes. On 2 cores the same work would take about 45 minutes of wall time if the runs kept both cores busy, inside CI's two hours, and it leaves about 110 of the 200 CPU minutes for the model and the logic.
+The CI run took 1032 s of wall time (17.2 minutes) and 111 CPU minutes (6533 s user and 129 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. From the times of each run folder's files:
+
+| Work | Runs | Wall time a run | CPU minutes |
+|---|---|---|---|
+| convert, conversion, block decks and model | 54 | 96 s mean, 108 s at most | 86 |
+| model, block decks, ramp and sine | 30 | 18 s | 9 |
+| planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 237 s in all | about 10 |
+| power | 1 | 219 s | 4 |
+| offset, noise, flow, logic | 38 | 1 s to 69 s | 3 |
+| installation, synthesis, layout, tests and cap_array.toml | | | about 2 |
+
+The faults run after every row and take the last 4 minutes alone. On 2 cores the same work would take about an hour of wall time if the runs kept both cores busy, inside CI's two hours and within the 200 CPU minutes aimed at.
 
 ## Setting up
 
-You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy, and `signoff`. The plot scripts in `doc/` also need matplotlib, which nothing else imports. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 To run one conversion at the typical corner on a fresh machine:
 
@@ -72,7 +88,7 @@ To build every netlist, pass the tests and run the sign-off:
 bash .ci/install && make check
 ```
 
-`make sim SIM_INPUT=64.5` converts another input, in LSB. It prints every row that the convert bench feeds, and exits with an error while one of them is missed or not measured, which model_agreement is until the model exists. `make check` is the test command that CI runs.
+`make sim SIM_INPUT=64.5` converts another input, in LSB, on transistors and in the model. It prints every row that the convert bench feeds, and exits with an error when one of them is missed. In a fresh clone on 2026-12-25 it converted 127.5 LSB to 127 and exited 0. `make check` is the test command that CI runs.
 
 ## Layout of the project
 
@@ -81,11 +97,12 @@ bash .ci/install && make check
 | xschem | leaf cells as schematics, and the generator of the capacitor array |
 | layout | the Magic script that draws the capacitor array, and `doc/plot_layout.py` draws its picture |
 | spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
-| rtl, flow | sar_ctrl and its synthesis to kit cells |
-| benches | the ngspice decks that signoff runs, and the generated timepoint source |
-| whisar | measurement code for the benches, the netlist writer and the preflight check |
+| rtl, flow | sar_ctrl, its synthesis to kit cells, and in flow/orfs its run through the stock OpenROAD flow |
+| model | the real-number model of the converter |
+| benches | the ngspice decks that signoff runs, the model bench, logic bench and reset test, and the generated timepoint source |
+| whisar | the command benches, the histogram, transition and spectrum code, measurement code for the decks, the netlist writer and the preflight check |
 | signoff | the sign-off configurations (whisar.toml, cap_array.toml, and crossings/ for `make crossings`), the locked limits and the pending list |
-| doc | the design review table, the notes on design failures and the crossings |
+| doc | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 ## Benches
@@ -94,7 +111,10 @@ Each bench feeds vin through 10 kΩ, vref through 100 Ω, vcm through 1 kΩ, clk
 
 | Bench | What it does | Prints |
 |---|---|---|
-| convert | one conversion of vin_lsb | code, code_error_lsb, the top plate's extremes (top_min_v, top_over_vdd_v), the hold node's and the bottom plates' |
+| convert | a command: one conversion of vin_lsb on transistors, then the cap_weights, offset and noise decks and one conversion of the model with their figures, at the same corner and sample | code, code_error_lsb, the top plate's extremes (top_min_v, top_over_vdd_v), the hold node's and the bottom plates', model_code and model_gap_lsb |
+| model | a command: the cap_weights, offset and noise decks, then the model in Icarus on a ramp of 8320 conversions and a coherent sine of 4096 | dnl_lsb, inl_lsb, sndr_db, the codes where DNL and INL are worst, and the model's alpha, offset and noise |
+| logic | a command: the self-checking logic bench and the reset test, sar_ctrl's RTL around the model in Icarus with the kit's cell models | failures, unknown_outputs |
+| flow | a command: sar_ctrl through the stock OpenROAD flow on sky130hd, timed at two slow and two fast Liberty views with a 5% derate | route_violations and the setup and hold slack at each corner |
 | power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
 | offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial | offset_lsb, repeat_delta_uv |
 | noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
