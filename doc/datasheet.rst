@@ -72,7 +72,7 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R10
      - data loads the code and done rises. This edge is R0 of the next conversion
 
-The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates, so a 10 kΩ source settles with 29 time constants to spare. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
+The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates, so a 10 kΩ source settles the 5.4 pF array in about 28 time constants. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
 
 Electrical characteristics
 --------------------------
@@ -205,7 +205,7 @@ kT/C is that of the top plate and the hold node, each sampled once, divided by �
 
 The measured DNL of 0.09 to 0.19 LSB is larger than the mismatch alone would give. The ramp puts 32 conversions in each code, so one conversion is 0.031 LSB, and the comparator noise moves each transition by a few conversions, so the worst of 254 codes reads several conversions off. The record's resolution and the noise, not the array, set the measured DNL, and both leave more than half of the limit.
 
-The specification sets the unit near 20 fF, and at that size both the unit mismatch and kT/C leave wide margins. The table below shows what other unit sides would give, scaled from the typical corner. A larger unit would also slow the sampling through a 10 kΩ source, whose time constant is 51 ns with the drawn array.
+The specification sets the unit near 20 fF, and at that size both the unit mismatch and kT/C leave wide margins. The table below shows what other unit sides would give, scaled from the typical corner. A larger unit would also slow the sampling through a 10 kΩ source, whose time constant is about 54 ns with the drawn array at the typical corner.
 
 .. include:: error_budget_area.rst
 
