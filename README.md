@@ -59,7 +59,7 @@ The crossings of the specification's ranges and the mismatch sweep run outside C
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes 70 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 53737d0, alone on the machine on 2026-12-25, took 70.1 s user and 1.0 s system. The conversion alone took about 67 s before the bench ran the model too, measured the same way on the same circuit. ngspice's `rusage` showed that the transient spends most of its time in device evaluation, at about 3,900 timepoints with tmax at 20 ns between the clock edges that the timepoint source keeps short, and that subcircuit expansion and parsing scale with the 1,466 transistors of sar_ctrl's kit cells. The logic was left as it is, because its delay chains set the order in which the switches close. With eight runs at once in CI, a convert run took 96 s on average.
 
-The CI run took 1032 s of wall time (17.2 minutes) and 111 CPU minutes (6533 s user and 129 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. From the times of each run folder's files:
+The CI run took 1032 s of wall time (17.2 minutes) and 111 CPU minutes (6533 s user and 129 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. A second clean run, of commit 55ff522, whose changes since 53737d0 are the documents, the plots and an empty pending list, ended the same way in 1014 s and 109 CPU minutes (6423 s user and 105 s system). From the times of each run folder's files:
 
 | Work | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|
