@@ -5,7 +5,9 @@
 * Supplies and references
 * The reference carries the step that measures the attenuation and the AC
 * stimulus that gives the comparator's gain. The timing copy has its own.
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+rground vss 0 1
 vcommon vcm 0 {vdd/2}
 vreference vref 0 dc {vdd} ac 1 pwl(0 {vdd} 2n {vdd} 2.1n {vdd*15/16})
 vreference_timing vref_timing 0 {vdd}
@@ -15,7 +17,7 @@ vinput vin 0 {vdd/2}
 * Tracking is off, both reset switches are off, bits 7 to 0 are on vref and
 * the terminating unit is on ground, as in the last trial of a full-scale
 * input.
-xfront vdd 0 vref vcm vin 0 vdd 0 0 0 0 0 0 0 0
+xfront vdd vss vref vcm vin 0 vdd 0 0 0 0 0 0 0 0
 + vdd 0 0 0 0 0 0 0 0 0 vdd vdd above above_b whisar_frontend
 cabove above 0 2f
 
@@ -42,7 +44,7 @@ hsense_n sense_n 0 vlatch_n 1k
 * Its clock has a 0.2 ns edge, as from a kit buffer, so the measured
 * integration time is short and the bandwidth errs high.
 vclock_timing clk_timing 0 pulse(0 {vdd} 20n 0.2n 0.2n 40n 100n)
-xtiming vdd 0 vref_timing vcm vin 0 vdd 0 0 0 0 0 0 0 0
+xtiming vdd vss vref_timing vcm vin 0 vdd 0 0 0 0 0 0 0 0
 + vdd 0 0 0 0 0 0 0 0 0 vdd clk_timing above_timing above_b_timing whisar_frontend
 cabove_timing above_timing 0 2f
 rlevel_top_timing xtiming.top vcm 100meg noisy=0

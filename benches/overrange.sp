@@ -6,6 +6,7 @@
 * Supplies and references through their source impedances
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+rground vss 0 1
 vreference reference 0 {vdd}
 rreference reference vref 100
 vcommon common 0 {vdd/2}
@@ -27,7 +28,7 @@ vstart start_source 0 {vdd}
 rstart start_source start 50
 
 * Converter
-xadc vdd 0 vref vcm vin clk rst_n start data7 data6 data5 data4 data3 data2 data1 data0 done whisar_adc
+xadc vdd vss vref vcm vin clk rst_n start data7 data6 data5 data4 data3 data2 data1 data0 done whisar_adc
 
 * Output loads, one flip-flop input and a short wire each
 cdata7 data7 0 5f

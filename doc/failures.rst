@@ -113,3 +113,30 @@ The first model bench took 90 s of CPU for the ramp of 8320 conversions and 51 s
 Cause: the model's bottom plates followed vin, so every 10 ns step of the testbench's input woke the block that sets all nine plates.
 
 Fix: each plate now records only its path (input, reference, ground or open), and the model reads vin when the top-plate switch opens and when a plate leaves the input. The testbench steps the input every 50 ns, which shifts every sampling instant by the same time and keeps the ramp linear and the sine coherent. With the 10 ns input step the ramp then took 10 s and the sine 6 s, and with the 50 ns step the ramp took 5.5 s (the model alone at tt). A model run with its block simulations takes about 18 s (the CI run of commit 53737d0).
+
+Top plate above vdd when tracking restarts after an input step
+--------------------------------------------------------------
+
+With start held high, a conversion of 50 mV below vss followed by an input of 255.5 LSB from 100 Ohm took the top plate to 2.335 V at tt for 26 ns at R0 of the second conversion, and the downward step took it to -0.140 V. A front-end copy held in tracking, with both the input and reset switches on, showed the same for a step from 50 Ohm while the converter idles: 2.33 V at tt and -0.16 V for the step down (a hand-run front-end deck with the switch gates tied, not kept in the project).
+
+Cause: the input switches and both reset switches were released by the same delayed strobe, and above vcm the 4 um reset NMOS has only vdd/2 of gate drive and saturates. The plates then move about 1.8 V within a few nanoseconds through the low resistance of the transmission gates, and the array's 9 pC has nowhere to go but the top plate. While the converter idles with both switches on no order of switching can help.
+
+Fix: each tp_switch has an 8 um PMOS beside its NMOS, gated by tp_on_b, whose drive grows as the plate rises. A 3.6 kOhm poly resistor (res_high_po, 1 x 10 um) feeds the input switches, so the plates cannot move faster than the reset paths carry their charge. tp_on now closes one delay stage after the trial switches open and two stages before the input switches close, also on an asynchronous reset. In the same front-end deck from 50 Ohm with ss transistors, low passives, 1.62 V and -40 C, the top plate peaked at 1.580 V with a 2 um PMOS, 1.456 V with 4 um and 1.377 V with 8 um. Without the resistor, a 10 um PMOS and 10 pF on vcm still let it reach 1.61 V at tt. The resistor costs settling time: a 10 kOhm source settles to 0.05 LSB 1.1 us after a full-scale step at ss_cold, against 0.9 us without it.
+
+Hold node followed vref after sampling
+--------------------------------------
+
+A 1% step of vref between F1 and R2 left the MSB flip point where it was, 0.03 LSB from its place without the step, where the ratiometric answer moves it by 1.28 LSB (a hand-run copy of the offset deck with vref tied to the supply and the supply stepped at 1.7 us, tt).
+
+Cause: half of cap_hold's units returned to vref through an always-on PMOS, so the hold node moved with 0.43 of any vref change after it was sampled, about as much as the top plate does in the MSB trial.
+
+Fix: that half now returns to vref_copy, a 3 pF MIM capacitor that a 1 um PMOS holds at vref while tracking and lets go when tp_on_b rises after F1. Its capacitance equals the on-chip vref decoupling, so the strobe's kickback moves both return nodes alike. The flip point then moved by +1.281 LSB for +1% and -1.266 LSB for -1% at tt in the same deck.
+
+Offset bisection decided by the solver's tolerance
+--------------------------------------------------
+
+With vss fed through 1 Ohm, the offset bench's flip point without mismatch at ss_cold read -0.32 LSB with vref from 100 Ohm and +0.13 LSB with vref from 1 Ohm, and other small changes to the netlist flipped it between those two values (hand-run copies of the offset deck).
+
+Cause: the decisions were not monotonic in the input. A sweep of 16 inputs 1/16 LSB apart showed the comparator deciding both ways in a band of about 0.4 LSB around the flip point, with the top plate minus the hold node at the strobe moving smoothly by 0.35 mV a step. At the default reltol of 1e-3 the solver's error in the currents during the strobe was larger than that difference.
+
+Fix: the offset bench sets reltol to 1e-5. The same sweep then decided monotonically and flipped between -0.125 and -0.0625 LSB, as it did with 0.2 ns steps, for 37% more CPU time against 18 times more with the short steps. The flip points of the previous figures (+0.117 LSB at ss_cold among them) carried up to about 0.25 LSB of this error.

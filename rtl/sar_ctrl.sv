@@ -134,9 +134,13 @@ module sar_ctrl (
     end
 
     // Drive the input and top-plate switches
+    // When tracking restarts, the trial switches open on the falling strobe,
+    // the reset NMOS closes one delay stage later and the input switches two
+    // stages after that, so the plates only move once the top plate and the
+    // hold node are held. An asynchronous reset takes the same path.
     sky130_fd_sc_hd__nor2_2 trk_driver (.A(strobe), .B(strobe_late), .Y(trk));
     sky130_fd_sc_hd__or2_2 trk_b_driver (.A(strobe), .B(strobe_late), .X(trk_b));
-    sky130_fd_sc_hd__a21oi_2 tp_on_driver (.A1(converting), .A2(hold_top), .B1(strobe_late), .Y(tp_on));
+    sky130_fd_sc_hd__a21oi_2 tp_on_driver (.A1(converting), .A2(hold_top), .B1(strobe_tap[1]), .Y(tp_on));
     sky130_fd_sc_hd__and2_1 tp_on_b_driver (.A(converting), .B(hold_late), .X(tp_on_b));
 
     // Strobe the comparator while clk is low

@@ -7,6 +7,13 @@
 * The hold node copies bit 7's vref switch and the other bits' ground
 * switches, so those widths are parameters here and reach both.
 
+* Input resistor
+* It limits how fast a full-scale input step can drive the plates while
+* tracking, to what the reset paths carry with the top plate inside the rails
+* (0.24 V under vdd at ss with low passives from 50 Ohm). 3.6 kOhm still
+* settles a 10 kOhm source to 0.05 LSB in 1.1 us at ss_cold.
+xinput_resistor vin vin_track vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
+
 * Capacitor array and fixed top-plate capacitor
 xarray top b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
 xtop_fixed top vss cap_top
@@ -21,25 +28,25 @@ xtop_fixed top vss cap_top
 * took the top plate above vdd on an input 50 mV below vss). Bits 7 and 6 have
 * narrower NMOS, so a dropped MSB falls over a few nanoseconds and does not drag
 * the held plates far below ground.
-xbp7 b7 vin vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp={wp7} wtn=4 wtp=4
-xbp6 b6 vin vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn={wn6} wp=9.4 wtn=2 wtp=2
-xbp5 b5 vin vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn={wn5} wp=4.7 wtn=1 wtp=1
-xbp4 b4 vin vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn={wn4} wp=2.35 wtn=0.5 wtp=0.5
-xbp3 b3 vin vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
-xbp2 b2 vin vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
-xbp1 b1 vin vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
-xbp0 b0 vin vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp7 b7 vin_track vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp={wp7} wtn=4 wtp=4
+xbp6 b6 vin_track vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn={wn6} wp=9.4 wtn=2 wtp=2
+xbp5 b5 vin_track vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn={wn5} wp=4.7 wtn=1 wtp=1
+xbp4 b4 vin_track vref trk trk_b ref_b4 gnd4 vdd vss bp_switch wn={wn4} wp=2.35 wtn=0.5 wtp=0.5
+xbp3 b3 vin_track vref trk trk_b ref_b3 gnd3 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp2 b2 vin_track vref trk trk_b ref_b2 gnd2 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp1 b1 vin_track vref trk trk_b ref_b1 gnd1 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbp0 b0 vin_track vref trk trk_b ref_b0 gnd0 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
 * The terminating unit never goes to vref, so its PMOS gate is tied off.
-xbpt bt vin vref trk trk_b vdd gnd8 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
+xbpt bt vin_track vref trk trk_b vdd gnd8 vdd vss bp_switch wn={wnmin} wp=2 wtn=0.42 wtp=0.42
 
 * Top-plate and hold-node reset
-xreset_top top vcm tp_on tp_on_b vss tp_switch
-xreset_hold hold vcm tp_on tp_on_b vss tp_switch
+xreset_top top vcm tp_on tp_on_b vdd vss tp_switch
+xreset_hold hold vcm tp_on tp_on_b vdd vss tp_switch
 
 * Hold node, matched to the top plate: its capacitance to the array's, and its
 * plates' paths to those of the array in the MSB trial, bit 7 at vref and the
 * rest at ground
-xhold hold vref vdd vss cap_hold wref={wp7} wgnd={wn6+wn5+wn4+5*wnmin}
+xhold hold vref tp_on_b vdd vss cap_hold wref={wp7} wgnd={wn6+wn5+wn4+5*wnmin}
 xhold_fixed hold vss cap_top
 
 * Comparator
@@ -51,6 +58,8 @@ xcomparator top hold cmp_clk above above_b vdd vss comparator
 * Top plate and hold node: about 40 um of met4 to the comparator.
 cwire_top top vss 10f
 cwire_hold hold vss 10f
+* Input line: about 60 um of met2 from the input resistor along the switch bank.
+cwire_vin_track vin_track vss 10f
 * Bit lines: about 30 um of met3 from the array's edge to each switch.
 cwire_b7 b7 vss 5f
 cwire_b6 b6 vss 5f
