@@ -2,11 +2,15 @@
 
 .include spice/whisar_frontend.spice
 
+* Reference source resistance, 1 Ohm to 100 Ohm in the application
+.param vref_ohms=100
+
 * Supplies and references through their source impedances
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+rground vss 0 1
 vreference reference 0 {vdd}
-rreference reference vref 100
+rreference reference vref {vref_ohms}
 vcommon common 0 {vdd/2}
 rcommon common vcm 1k
 vinput input 0 {vdd/2}
@@ -14,11 +18,24 @@ rinput input vin 10k
 
 * Front end as the converter wires it
 * Bits 5 to bt only go to ground in the MSB trial, so they share bit 6's gates.
-xfront vdd 0 vref vcm vin trk trk_b ref_b7 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6
+xfront vdd vss vref vcm vin trk trk_b ref_b7 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6 ref_b6
 + gnd6 gnd7 gnd6 gnd6 gnd6 gnd6 gnd6 gnd6 gnd6 tp_on tp_on_b cmp_clk above above_b whisar_frontend
 
-* Comparator output load: one flip-flop input
-cload above 0 2f
+* Comparator load: the kit-cell inputs that sar_ctrl puts on above
+* The wire is already in the front end (cwire_above). The other inputs enable
+* each gate, so that its output switches with above and the pin's Miller charge
+* is seen. Each output carries about its fan-out in sar_ctrl.
+xabove_inv above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
+xabove_o211ai above vss vdd vdd vss vss vdd vdd above_o211ai sky130_fd_sc_hd__o211ai_1
+xabove_o21a above vss vdd vss vss vdd vdd above_o21a sky130_fd_sc_hd__o21a_1
+cabove_n above_n 0 10f
+cabove_o211ai above_o211ai 0 2f
+cabove_o21a above_o21a 0 2f
+
+* Start the SR latch with above high
+* The operating point otherwise leaves the latch balanced near 0.84 V until
+* F1, where it resolves while the plates are being sampled.
+.ic v(above)={vdd} v(above_b)=0
 
 * Switch gates as the control block drives them, with 1 ns edges through 200 Ohm
 * Sampling ends at 1.5 us (F1), the MSB trial starts at 2 us (R2) after a
@@ -33,12 +50,19 @@ vtp_on_b tp_on_b_source 0 pwl(0 0 1.5015u 0 1.5025u {vdd})
 rtp_on_b tp_on_b_source tp_on_b 200
 vref_b7 ref_b7_source 0 pwl(0 {vdd} 2.002u {vdd} 2.003u 0)
 rref_b7 ref_b7_source ref_b7 200
-vgnd7 gnd7 0 0
-vref_b6 ref_b6 0 {vdd}
+vgnd7 gnd7_source 0 0
+rgnd7 gnd7_source gnd7 200
+vref_b6 ref_b6_source 0 {vdd}
+rref_b6 ref_b6_source ref_b6 200
 vgnd6 gnd6_source 0 pwl(0 0 2.002u 0 2.003u {vdd})
 rgnd6 gnd6_source gnd6 200
 vstrobe strobe_source 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rstrobe strobe_source cmp_clk 200
+
+* Solver tolerance
+* Tighten reltol to 1e-5. At the default the decision near the flip point is
+* not monotonic in vin, and at ss_cold the flip point read 0.19 LSB high.
+.option reltol=1e-5
 
 .control
 save above xfront.top
