@@ -94,7 +94,7 @@ In the CI run of commit 3417c6a a plate held at ground reached -0.41 V (bit 6 at
 
 Cause: a plate held by its switch follows the top plate through its capacitor until the switch's current catches up. When the dropped MSB falls, the top plate falls by about alpha vref/2 within a nanosecond and drags the held plates below ground. When the next bit is set, it lifts the top plate and the plates held at vref above vdd.
 
-Why not fixed: the plates are driven nodes, so the charge that flows while they are outside the rails does not reach the top plate, which stays inside the rails with at least 0.10 V to spare. At -0.41 V and ff_hot, the off track switch of bit 6 conducts 7 uA from vin into the plate, about 4 fC over 0.6 ns, and the junctions of its PMOS conduct under 0.1 nA (DC operating points of the devices alone at 85 C). vin then has several microseconds to settle before it is sampled again. Slowing the MSB's fall to shrink the dip is the trade that an earlier note shows: with bit 7's NMOS at 1 um, the set bit 6 lifted the top plate above vdd. No row bounds the bottom plates. A bound on them would need slew-limited switch drivers, which the design does not have.
+Why not fixed: the plates are driven nodes, so the charge that flows while they are outside the rails does not reach the top plate, which stays inside the rails with at least 0.10 V to spare. At -0.41 V and ff_hot, the off track switch of bit 6 conducts 7 uA from vin into the plate, about 4 fC over 0.6 ns (DC operating points of the devices alone at 85 C). The junctions that this dip forward-biases are the n+ drains of the plate's NMOS switches, into the p substrate, so for that nanosecond they inject electrons into the substrate beside where the switch bank will be drawn. The drawn bank therefore needs a guard ring between it and the reset switches and comparator. vin then has several microseconds to settle before it is sampled again. Slowing the MSB's fall to shrink the dip is the trade that an earlier note shows: with bit 7's NMOS at 1 um, the set bit 6 lifted the top plate above vdd. No row bounds the bottom plates. A bound on them would need slew-limited switch drivers, which the design does not have.
 
 Stock flow rebuilt the switch timing
 ------------------------------------
