@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from whisar.measure import (MeasureError, average_power, code_error, decode_code, highest_over,
-                            logic_level, rising_edges, value_at)
+from whisar.measure import (MeasureError, average_power, code_error, decode_code, falling_edges, highest_over,
+                            logic_level, lowest_over, rising_edges, value_at)
 from tests.waveforms import BITS, conversion_table
 
 
@@ -15,6 +15,20 @@ def test_rising_edges_interpolate():
     print("rising edges: one crossing at 1.5 ns")
     assert rising_edges([0, 1e-9, 2e-9, 3e-9], [0, 0, 1.8, 1.8], 0.9) == [pytest.approx(1.5e-9)]
     assert rising_edges([0, 1e-9, 2e-9], [1.8, 0, 0], 0.9) == []
+
+
+def test_falling_edges_interpolate():
+    print("falling edges: one crossing at 2.25 ns, none on a rise")
+    assert falling_edges([0, 1e-9, 2e-9, 3e-9], [1.8, 1.8, 1.2, 0], 0.9) == [pytest.approx(2.25e-9)]
+    assert falling_edges([0, 1e-9, 2e-9], [0, 1.8, 1.8], 0.9) == []
+
+
+def test_lowest_over_compares_sample_by_sample():
+    # The lowest signal is not the lowest margin when the reference moves
+    assert lowest_over([0.3, 0.1, 0.2], [0.0, -0.05, 0.15]) == pytest.approx(0.05)
+    assert lowest_over([0.3, -0.1], [0.0, 0.02]) == pytest.approx(-0.12)
+    with pytest.raises(MeasureError):
+        lowest_over([0.1, 0.2], [0.0])
 
 
 def test_value_at_outside_record_fails():

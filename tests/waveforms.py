@@ -34,3 +34,69 @@ def write_table(path, table):
         handle.write(" ".join(names) + "\n")
         for row in zip(*(table[name] for name in names)):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, top=(), hold=(), vss=()):
+    """A wrdata-like table of the step bench on a short timeline.
+
+    The first conversion's F1 is at 0.5 us and its done at 1 us, the input
+    steps at 1.5 us, the next F1 is at 3 us and its done at 5 us. Over the
+    20 ns before that F1, b7 - top leads input - common by error_lsb; before
+    that it leads by 3 LSB (2 LSB at the first F1), and after it lags by 4.
+    top, hold and vss list (start, stop, volts) spans over a flat 0.9 V, 0.9 V
+    and 0 V. vdd dips by 10 mV wherever top or hold is above vdd.
+    """
+    lsb = vdd / 256
+    old = vdd / 2 - direction * (vdd / 2 + 0.05)
+    new = (128 + direction * 126.5) * vdd / 256
+    first_f1, first_done, stepped, f1, done = 0.5e-6, 1e-6, 1.5e-6, 3e-6, 5e-6
+
+    # Sample every 10 ns, and every 0.5 ns near each edge
+    points = {round(index * 10e-9, 12) for index in range(int(round(end / 10e-9)) + 1)}
+    for edge in (first_f1, first_done, stepped, f1, done):
+        points |= {round(edge + index * 0.5e-9, 12) for index in range(-60, 61)}
+    time = sorted(point for point in points if 0 <= point <= end)
+
+    def span_value(spans, t, base):
+        for start, stop, volts in spans:
+            if start <= t <= stop:
+                return volts
+        return base
+
+    table = {name: [] for name in ["time", "done", *BITS, "vdd", "vss", "input", "vin", "common",
+                                   "tp_on", "top", "hold", "b7"]}
+    for t in time:
+        conversion = 0 if t < done else 1
+        pulse = first_done <= t < first_done + 1e-6 or done <= t < done + 1e-6
+        source = old if t < stepped else new if t >= stepped + 2e-9 else old + (new - old) * (t - stepped) / 2e-9
+        if t < first_f1 - 0.5e-9 or first_done <= t < f1 - 0.5e-9:
+            tp_on = vdd
+        elif first_f1 + 0.5e-9 <= t < first_done or t >= f1 + 0.5e-9:
+            tp_on = 0.0
+        else:
+            edge = first_f1 if t < first_done else f1
+            tp_on = vdd * (edge + 0.5e-9 - t) / 1e-9
+        if t < first_done:
+            lead = 2 * lsb
+        elif t < f1 - 20e-9:
+            lead = 3 * lsb
+        elif t < f1:
+            lead = error_lsb * lsb
+        else:
+            lead = -4 * lsb
+        top_volts = span_value(top, t, 0.9)
+        hold_volts = span_value(hold, t, 0.9)
+        table["time"].append(t)
+        table["done"].append(vdd if pulse else 0.0)
+        for position, name in enumerate(BITS):
+            table[name].append(vdd if (codes[conversion] >> (7 - position)) & 1 else 0.0)
+        table["vdd"].append(vdd - 0.01 if max(top_volts, hold_volts) > vdd else vdd)
+        table["vss"].append(span_value(vss, t, 0.0))
+        table["input"].append(source)
+        table["vin"].append(source)
+        table["common"].append(vdd / 2)
+        table["tp_on"].append(tp_on)
+        table["top"].append(top_volts)
+        table["hold"].append(hold_volts)
+        table["b7"].append(source - vdd / 2 + top_volts + lead)
+    return table

@@ -20,6 +20,11 @@ def rising_edges(time, signal, threshold):
     return edges
 
 
+def falling_edges(time, signal, threshold):
+    """Times at which signal crosses threshold downwards, linearly interpolated."""
+    return rising_edges(time, [-value for value in signal], -threshold)
+
+
 def value_at(time, signal, when):
     """Signal at time when, linearly interpolated."""
     if not time[0] <= when <= time[-1]:
@@ -83,6 +88,13 @@ def highest_over(signal, reference):
     return max(value - limit for value, limit in zip(signal, reference))
 
 
+def lowest_over(signal, reference):
+    """Smallest excess of signal over reference, sample by sample (negative when it dips below)."""
+    if not signal or len(signal) != len(reference):
+        raise MeasureError(f"{len(signal)} signal samples against {len(reference)} reference samples")
+    return min(value - limit for value, limit in zip(signal, reference))
+
+
 def average_power(time, powers, start, stop):
     """Mean of the summed power waveforms from start to stop, by the trapezoid rule."""
     if not stop > start:
@@ -99,5 +111,5 @@ def average_power(time, powers, start, stop):
     return energy / (stop - start)
 
 
-__all__ = ["MeasureError", "TableError", "rising_edges", "value_at", "logic_level",
-           "decode_code", "code_error", "highest_over", "average_power"]
+__all__ = ["MeasureError", "TableError", "rising_edges", "falling_edges", "value_at", "logic_level",
+           "decode_code", "code_error", "highest_over", "lowest_over", "average_power"]
