@@ -11,7 +11,11 @@
 * start. until_done = 0 stops 0.2 us after the F1 that follows the step, and
 * 1 runs on to the done of that conversion. The default delay steps in bit 0's
 * trial, so the plates jump from their trial levels to the new input at R0.
-.param step_ohms=10k direction=1 idle=0 step_delay_us=-0.75 until_done=1
+* restart = 1 asserts rst_n from 9.25 us to 10.25 us, inside the first
+* conversion, and restart = 2 lets start fall at 9.25 us and rise again at
+* 14.3 us, so tracking restarts on the reset or at the done after start fell.
+* Both want the step before 9.25 us (step_delay_us = -5).
+.param step_ohms=10k direction=1 idle=0 step_delay_us=-0.75 until_done=1 restart=0
 
 * Event times
 * The first done rises at 13.5 us with start held high. With idle = 1 the
@@ -20,7 +24,7 @@
 * written without spaces because signoff takes only the first word after an
 * equals sign when it looks for the parameters that a deck uses.
 .param step_time={idle*2.75u+(1-idle)*(13.5u+step_delay_us*1u)}
-.param stop_time={7.2u+(1-idle)*8u+until_done*8.6u}
+.param stop_time={7.2u+(1-idle)*8u+until_done*8.6u+(restart==2)*3u}
 .csparam stop_time={stop_time}
 
 * Supplies and references through their source impedances
@@ -40,9 +44,10 @@ rinput input vin {step_ohms}
 * Clock, reset and start
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd} 9.25u {vdd} 9.255u {restart==1?0:vdd} 10.25u {restart==1?0:vdd} 10.255u {vdd})
 rreset reset rst_n 50
-vstart start_source 0 pwl(0 {(1 - idle)*vdd} 2.8u {(1 - idle)*vdd} 2.805u {vdd})
+vstart start_source 0 pwl(0 {(1 - idle)*vdd} 2.8u {(1 - idle)*vdd} 2.805u {vdd} 9.25u {vdd} 9.255u {restart==2?0:vdd}
++ 14.3u {restart==2?0:vdd} 14.305u {vdd})
 rstart start_source start 50
 
 * Converter

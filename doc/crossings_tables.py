@@ -7,8 +7,8 @@ figures, a missing printout or an input without a value stops the script
 with an error.
 
 Usage: python3 doc/crossings_tables.py [--build BUILD] [SECTION ...]
-where SECTION is conversions, comparator, overrange or mismatch (all four
-when none is named).
+where SECTION is conversions, comparator, steps, overrange or mismatch (all
+of them when none is named).
 """
 
 import csv
@@ -18,6 +18,7 @@ from pathlib import Path
 
 CROSSINGS = ["ss_cold_1v98", "ff_hot_1v62", "ff_rc_high", "ss_rc_low"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
+VREF_SOURCES = [1.0, 100.0]
 SAMPLES = 3
 RUN_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<where>[^:]*): (?P<figures>.*)$")
 
@@ -95,13 +96,36 @@ def conversions(build):
 def comparator(build):
     rows = []
     for crossing in CROSSINGS:
-        path = build / "crossings" / crossing / "blocks.txt"
-        offset = runs(path, "offset")[0][1]
-        noise = runs(path, "noise")[0][1]
-        rows.append([crossing, f"{float(offset['offset_lsb']):.3f}",
-                     f"{float(noise['noise_lsb']):.3f}",
-                     f"{float(noise['alpha']):.3f}"])
-    return table(["Crossing", "Flip point (LSB)", "Noise (LSB rms)", "alpha"], rows)
+        offsets = runs(build / "crossings" / crossing / "offset.txt", "offset")
+        by_source = {parameter(where, "vref_ohms"): figures for where, figures in offsets}
+        missing = [ohms for ohms in VREF_SOURCES if ohms not in by_source]
+        if missing:
+            sys.exit(f"error: {crossing} has no offset run with vref from {missing} Ohm")
+        noise = runs(build / "crossings" / crossing / "noise.txt", "noise")[0][1]
+        rows.append([crossing]
+                    + [f"{float(by_source[ohms]['offset_lsb']):.3f}" for ohms in VREF_SOURCES]
+                    + [f"{float(noise['noise_lsb']):.3f}", f"{float(noise['alpha']):.3f}"])
+    return table(["Crossing"] + [f"Flip point, vref from {ohms:g} Ohm (LSB)" for ohms in VREF_SOURCES]
+                 + ["Noise (LSB rms)", "alpha"], rows)
+
+
+def steps(build):
+    rows = []
+    for crossing in CROSSINGS:
+        found = runs(build / "crossings" / crossing / "step.txt", "step")
+        found.sort(key=lambda run: (parameter(run[0], "idle"), parameter(run[0], "direction")))
+        for index, (where, figures) in enumerate(found):
+            rows.append([
+                crossing if index == 0 else "",
+                "while idle" if parameter(where, "idle") else "at R0",
+                "up" if parameter(where, "direction") > 0 else "down",
+                volts(figures["top_min_v"]),
+                volts(figures["top_over_vdd_v"]),
+                volts(figures["hold_min_v"]),
+                volts(figures["hold_over_vdd_v"]),
+            ])
+    return table(["Crossing", "Step", "Direction", "Lowest top plate (V)", "Top over vdd (V)",
+                  "Lowest hold node (V)", "Hold over vdd (V)"], rows)
 
 
 def overrange(build):
@@ -155,7 +179,7 @@ def mismatch(build):
     return table(header, rows)
 
 
-SECTIONS = {"conversions": conversions, "comparator": comparator,
+SECTIONS = {"conversions": conversions, "comparator": comparator, "steps": steps,
             "overrange": overrange, "mismatch": mismatch}
 
 

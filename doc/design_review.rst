@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, and building the model, the logic bench and the flow added three more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, and fixing what it found added one. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -321,3 +321,167 @@ Found while building the model and the logic
      - tests/test_model.py, with the share in both directions, and model_agreement.
      - yes
 
+Review of the signed-off converter
+----------------------------------
+
+The converter as signed off was reviewed from its netlists, benches and waveforms, with copies of its decks run at one corner at a time, an audit of each statement against the files and a first run tried as a new user would. Findings 39 to 44 and 48 concern the project's statements and CI and are not fixed yet, and findings 36, 38 and 49 are for the drawn front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 33
+     - The top plate leaves the rails when tracking restarts after an input step
+     - With start high, a conversion of 50 mV below vss and then 255.5 LSB from 100 Ohm took the top plate to 2.335 V at tt for 26 ns and 2.424 V at ff_hot at R0 of the second conversion, and the downward step took it to -0.140 V. The input switches and both resets were released by the same signal, and the 4 um reset NMOS saturates above vcm.
+     - serious
+     - Each tp_switch has an 8 um PMOS beside its NMOS, a 3.6 kOhm poly resistor feeds the input switches, and tp_on closes before the input switches on every restart. The failure notes give the runs.
+     - step_top_floor, step_top_ceiling, step_hold_floor and step_hold_ceiling from 50 Ohm at every corner, at R0 and while idle, and the step runs of ``make crossings``.
+     - yes
+   * - 34
+     - The comparator's threshold follows vref after sampling
+     - Half of cap_hold returned to vref through an always-on PMOS, so the hold node moved with 0.44 of a vref change. A +1% step between F1 and R2 at tt moved the 128 and 64 transitions 1.3 LSB from their ratiometric places, and 64.5 LSB read 65 where the ratiometric code is 63.
+     - serious
+     - That half returns to vref_copy, a 3 pF capacitor sampled from vref while tracking and released with the reset PMOS after F1.
+     - reference_shift at every corner with vref from 1 Ohm and 100 Ohm, and reference_code at tt.
+     - yes
+   * - 35
+     - The benches' supplies hid both faults
+     - Every bench started from a reset, vss was the ideal node 0, and vref had its own ideal source, so no run saw a step between conversions or a supply move. The offset bench loaded the comparator with 2 fF.
+     - moderate
+     - vss comes through 1 Ohm in every bench, the reference benches tie vref to the vdd source, and the offset bench loads the comparator with the three kit-cell inputs that sar_ctrl hangs on it.
+     - Every bench, and the step and reference rows.
+     - yes
+   * - 36
+     - The note on the bottom plates named the wrong junctions
+     - At -0.41 V (ff_hot, bit 6 at R3) it is the n+ drains of the plates' NMOS switches that forward-bias into the substrate, beside where the reset switches will be drawn.
+     - minor
+     - The note in the design failures is corrected, and the drawn switch bank must have a guard ring between it and the reset switches and comparator.
+     - The drawn front end's rows, which are not built yet.
+     - no
+   * - 37
+     - A stopped or slow clock is bounded only in the RTL
+     - At ff_hot and 254.5 LSB the top plate drifts against the hold node by up to 55 uV/us in the MSB trial, so a clock stopped for about 60 us costs 0.5 LSB, while the datasheet says that the clock can stop.
+     - minor
+     - Not fixed yet. The lowest clock and the longest stop are to be stated from a transistor run.
+     - Not built yet.
+     - no
+   * - 38
+     - The array's pins fix the floorplan
+     - The top-plate spine is at the left and the bit collectors at the right, the rail at row gap 0 has no stubs, and the top plate sees the substrate where the hold node will not.
+     - minor
+     - The switch bank goes at the right and the comparator side at the left, with hold wiring that mirrors the top plate's.
+     - The drawn blocks' rows, not built yet.
+     - no
+   * - 39
+     - codes_mismatch's stated reason is false
+     - It says that three samples at every corner would triple the longest bench, where they would add 12 runs to 54.
+     - minor
+     - Not fixed yet.
+     - Read at review.
+     - no
+   * - 40
+     - A sweep configuration lives under signoff/
+     - signoff/crossings/crossings.toml sits there to stay out of ``make signoff``, and CI never runs it.
+     - minor
+     - Not fixed yet.
+     - Read at review.
+     - no
+   * - 41
+     - The flow's derate covers cell delays only
+     - sar_ctrl.sdc derates with -cell_delay, while the rows say a 5% derate.
+     - minor
+     - Not fixed yet.
+     - flow_* rows.
+     - no
+   * - 42
+     - The model falls back silently on missing settings
+     - vref, vcm, the decision delay and the hold capacitance come from defaults in every CI run, and the logic bench uses every default.
+     - moderate
+     - Not fixed yet.
+     - The model's own tests.
+     - no
+   * - 43
+     - Four checks have no test that fails when they break
+     - The record-length check, the worst over nine plates, the worse of two Liberty views and the ngspice error scan can each be removed with every test passing.
+     - minor
+     - Not fixed yet.
+     - pytest.
+     - no
+   * - 44
+     - make sim runs four conversions
+     - It says one, but runs the codes_mismatch samples too, 267 s of CPU and 4.5 silent minutes on one core.
+     - minor
+     - Not fixed yet.
+     - make sim, tried as a new user would.
+     - no
+   * - 45
+     - A series input resistor alone cannot fix finding 33
+     - Above vcm the reset NMOS saturates at about 15 uA to 130 uA at ss_cold. Keeping a 50 Ohm step inside the rails with ss transistors and low passives would then need about 18 kOhm in the input path, while a 10 kOhm source must settle to 0.05 LSB before F1 at ss_cold, which allows about 16 kOhm.
+     - serious
+     - The reset path conducts harder as the plate rises (the PMOS of finding 33), so 3.6 kOhm is enough in the input path and leaves the settling margin that the datasheet states.
+     - step_tracking and step_code from 10 kOhm at tt and ss_cold, and the step rails rows from 50 Ohm.
+     - yes
+   * - 46
+     - The step cases missed the steps that a multiplexer makes
+     - With start low the converter idles tracking with both switches on, so a channel change meets no ordering at all, and a user who switches on done steps shortly before F1.
+     - serious
+     - The step bench steps while the converter idles as well as between conversions, and the datasheet states the latest step after done that still settles.
+     - The step rows with idle = 0 and 1, and the step run at the stated latest time.
+     - yes
+   * - 47
+     - A private reference copy makes the offset depend on vref's source
+     - About 0.43 of the MSB strobe's kickback returns through bit 7 into vref, so a copy matched to a 100 Ohm source could leave about 0.2 LSB between the inputs when vref comes from 1 Ohm.
+     - moderate
+     - The copy's capacitance equals the on-chip vref decoupling (3 pF each).
+     - offset_systematic with vref from 1 Ohm and 100 Ohm at every corner, and at the crossings.
+     - yes
+   * - 48
+     - CI would pass 30 minutes once the drawn blocks' configurations land
+     - ``make signoff`` runs configurations one after another, and six more at one to two minutes each would add about 12 minutes in series.
+     - serious
+     - Not fixed yet.
+     - CI time in the README.
+     - no
+   * - 49
+     - Listing the drawn front end in place of its leaves breaks the decks
+     - The model's cap_weights deck names cap_array, the decks include the hand-written front end, the noise deck probes hierarchical names that extraction flattens, and whisar_frontend's schematic holds ideal wire loads that LVS refuses.
+     - moderate
+     - Not fixed yet. The front end is not drawn.
+     - The front end's configuration, not built yet.
+     - no
+   * - 50
+     - A code row cannot see a leftover reference error under half an LSB
+     - With the input at a code centre, a hold node that still follows 0.15 of vref reads 0.44 LSB off and passes.
+     - minor
+     - The front end's flip point under the step is held within 0.2 LSB of the ratiometric shift.
+     - reference_shift.
+     - yes
+
+Found while fixing the input step and the reference
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 51
+     - The offset bench's bisection was decided by the solver
+     - With vss through 1 Ohm the flip point without mismatch at ss_cold read -0.32 LSB with vref from 100 Ohm and +0.13 LSB from 1 Ohm. The comparator decided both ways in a band of about 0.4 LSB around the flip point at the default reltol of 1e-3.
+     - moderate
+     - The offset and reference benches set reltol to 1e-5, which decided monotonically in a sweep of 1/16 LSB steps, as 0.2 ns steps did.
+     - offset_systematic, reference_shift and comparator_offset.
+     - yes

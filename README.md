@@ -107,7 +107,7 @@ bash .ci/install && make check
 
 ## Benches
 
-Each bench feeds vin through 10 kΩ, vref through 100 Ω, vcm through 1 kΩ, clk with 5 ns edges through 50 Ω and vdd through 1 Ω, and holds rst_n low until 1.25 µs.
+Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vref through 100 Ω (the offset and reference benches also through 1 Ω), vcm through 1 kΩ, clk with 5 ns edges through 50 Ω, and vdd and vss through 1 Ω each, and holds rst_n low until 1.25 µs. The reference benches feed vref from the vdd source.
 
 | Bench | What it does | Prints |
 |---|---|---|
@@ -116,7 +116,10 @@ Each bench feeds vin through 10 kΩ, vref through 100 Ω, vcm through 1 kΩ, clk
 | logic | a command: the self-checking logic bench and the reset test, sar_ctrl's RTL around the model in Icarus with the kit's cell models | failures, unknown_outputs |
 | flow | a command: sar_ctrl through the stock OpenROAD flow on sky130hd, timed at two slow and two fast Liberty views with a 5% derate | route_violations and the setup and hold slack at each corner |
 | power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
-| offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial | offset_lsb, repeat_delta_uv |
+| offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial, with vref from vref_ohms (100 Ω unless a row sets 1 Ω) and the comparator loaded by sar_ctrl's kit-cell inputs | offset_lsb, repeat_delta_uv |
+| step | two conversions, or an idle time and a conversion, with an input step of nearly full scale from step_ohms between them or while idle (direction, idle, step_delay_us after done), and restart = 1 or 2 for a reset or a falling start in mid-conversion | the top plate's and hold node's extremes over the whole run, tracking_error_lsb just before the F1 after the step, and the code after it |
+| reference | the offset bench's bisection with vdd and vref on one source, once with the source stepped by vref_step after F1 and once without | flip_shift_lsb, ratiometric_shift_lsb, shift_error_lsb, hold_follow |
+| reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step between F1 and R2, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
 | noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
 | cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
 | overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
