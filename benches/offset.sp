@@ -65,6 +65,7 @@ rstrobe strobe_source cmp_clk 200
 .option reltol=1e-5
 
 .control
+set num_threads=1
 save above xfront.top
 let vdd_value = @vsupply[dc]
 let lsb = vdd_value / 256

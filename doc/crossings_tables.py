@@ -19,6 +19,7 @@ from pathlib import Path
 CROSSINGS = ["ss_cold_1v98", "ff_hot_1v62", "ff_rc_high", "ss_rc_low"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 VREF_SOURCES = [1.0, 100.0]
+DEFAULT_DELAY_US = -0.75
 SAMPLES = 3
 RUN_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<where>[^:]*): (?P<figures>.*)$")
 
@@ -112,7 +113,11 @@ def comparator(build):
 def steps(build):
     rows = []
     for crossing in CROSSINGS:
-        found = runs(build / "crossings" / crossing / "step.txt", "step")
+        # Keep the default delay, since signoff sim adds step_latest's to points that omit it
+        found = [run for run in runs(build / "crossings" / crossing / "step.txt", "step")
+                 if "step_delay_us" not in run[0] or parameter(run[0], "step_delay_us") == DEFAULT_DELAY_US]
+        if len(found) != 4:
+            sys.exit(f"error: {crossing} has {len(found)} step runs at the default delay, expected 4")
         found.sort(key=lambda run: (parameter(run[0], "idle"), parameter(run[0], "direction")))
         for index, (where, figures) in enumerate(found):
             rows.append([

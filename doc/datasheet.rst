@@ -26,13 +26,13 @@ Ports
      - 1.62 V to 1.98 V, shared by the analog blocks and the logic
    * - vref
      - analog in
-     - Reference, equal to vdd, through at most 100 Ω
+     - Reference, equal to vdd, from a source of 1 Ω to 100 Ω
    * - vcm
      - analog in
-     - vdd/2 through at most 1 kΩ, the reset level of the top plate and the hold node
+     - vdd/2 through at most 1 kΩ, the reset level of the top plate and the hold node. It sinks and sources the current of an input step while the macro tracks
    * - vin
      - analog in
-     - 0 V to vref, from a source of at most 10 kΩ
+     - 0 V to vref, from a source of at most 10 kΩ, into a 3.6 kΩ on-chip resistor. It may step by the full range at any time
    * - clk
      - in
      - 1 MHz, 50% duty, into a kit clock buffer (clkbuf_2)
@@ -60,7 +60,7 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - Edge
      - Event
    * - R0
-     - data and done update, the trial switches open, and the top plate and the bottom plates start to track vin
+     - data and done update. The trial switches open, then the reset switches take the top plate and the hold node, then the input switches close and the bottom plates track vin
    * - F1
      - The top-plate switch opens: the input is sampled
    * - R2
@@ -72,7 +72,7 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R10
      - data loads the code and done rises. This edge is R0 of the next conversion
 
-The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates, so a 10 kΩ source settles the 5.4 pF array in about 28 time constants. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
+The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates. A reset asserted within a conversion and a conversion that ends after start fell restart tracking in the same order as R0. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
 
 Electrical characteristics
 --------------------------
@@ -193,6 +193,81 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.16 ns at tt), then divided by α and the LSB.
 
 The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 41.6 ns of setup slack and 0.38 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 47.1 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 64 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+
+Input steps and reference moves
+-------------------------------
+
+The input may step by the full range at any time, for example when a multiplexer changes channel while the macro idles with start low, or between conversions. While the macro tracks, the bottom plates follow vin and drive the top plate through the array, and the reset switches must carry the array's charge to vcm. Each reset switch is an LVT NMOS with a standard-threshold PMOS beside it, whose drive grows as the plate rises above vcm, and the 3.6 kΩ on-chip input resistor keeps the plates from moving faster than the reset switches can follow. The step rows hold the top plate and the hold node inside the rails over the whole run, R0 included, for a step of nearly full scale from 50 Ω, up from 50 mV below vss and down from 50 mV above vref, at R0 and while the macro idles, at every corner.
+
+An input that steps after done rises is tracked for less time before F1. From a 10 kΩ source at ss_cold, a step of nearly full scale up to 0.2 µs after done still settles within 0.05 LSB before F1 (step_latest). Step the input no later than that, or before done rises.
+
+The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Highest top plate above vdd
+     - Step from 50 Ω, at R0 and while idle, up and down
+     - -0.057 V
+     - -0.050 V
+     - -0.075 V
+     - at most 0 V
+   * - Lowest top plate
+     - Same steps
+     - 0.077 V
+     - 0.059 V
+     - 0.097 V
+     - at least 0 V
+   * - Hold node, lowest and highest above vdd
+     - Same steps
+     - 0.705 V, -0.743 V
+     - 0.664 V, -0.769 V
+     - 0.751 V, -0.763 V
+     - at least 0 V, at most 0 V
+   * - Tracking error before F1
+     - Step from 10 kΩ, at R0 and while idle, up and down
+     - -0.0002 to +0.0001 LSB
+     - -0.008 to +0.001 LSB
+     -
+     - ±0.05 LSB
+   * - Code error after the step
+     - Same steps
+     - 0 LSB
+     - 0 LSB
+     -
+     - ±1 LSB
+   * - Tracking error, step 0.2 µs after done
+     - 10 kΩ, up
+     -
+     - -0.037 LSB
+     -
+     - ±0.05 LSB
+   * - Flip point shift against the ratiometric shift
+     - vdd and vref stepped by ±1% after F1, vref from 1 Ω and 100 Ω
+     - -0.014 to -0.001 LSB
+     - -0.014 to +0.001 LSB
+     - -0.030 to +0.014 LSB
+     - ±0.2 LSB
+   * - Code error against the ratiometric code
+     - ±1% between F1 and R2, 63.5 and 65.5 LSB of the stepped vref
+     - 0 LSB
+     -
+     -
+     - 0 LSB
+
+The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (ss_cold, read in the runs' ``step.dat``).
+
+A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 8.5 µs, in its bit trials. A reset asserted at 9.25 µs restarted tracking at once, with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 9.25 µs let the conversion finish and restarted tracking at its done, with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on commit dd8150e, read in each run's ``step.dat``). These two runs are not in CI.
+
+.. figure:: step.png
+
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
 
 Error budget
 ------------

@@ -1,6 +1,6 @@
 # whisar
 
-whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housekeeping inputs such as a battery or a supply. It samples the input on the bottom plates of a binary array of 256 MIM units while the top plate is held at vcm, then finds the code in eight bit trials, one a clock. A StrongARM comparator compares the top plate with a hold capacitor that matches it, in capacitance and in the switch paths behind its plates, so kickback and charge injection are common mode. The control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. It converts at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and is designed to draw under 10 µW.
+whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housekeeping inputs such as a battery or a supply. It samples the input on the bottom plates of a binary array of 256 MIM units while the top plate is held at vcm, then finds the code in eight bit trials, one a clock. A StrongARM comparator compares the top plate with a hold capacitor that matches it, in capacitance and in the switch paths behind its plates, so kickback and charge injection are common mode. The hold capacitor's reference half returns to a copy of vref sampled with it, so a reference that moves during a conversion gives the ratiometric code. The reset switches of the top plate and the hold node each pair an LVT NMOS with a PMOS, and a 3.6 kΩ on-chip resistor feeds the input switches, so an input that steps by the full range while the macro tracks keeps both nodes inside the rails. The control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. It converts at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and is designed to draw under 10 µW.
 
 ```
  vin ─[10 kΩ]─┐     vref ─[100 Ω]─┐
