@@ -22,10 +22,14 @@ Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 un
 
    * - Path
      - Contents
-   * - ``build/crossings/CROSSING/blocks.txt``
-     - what ``signoff sim`` printed for offset and noise
+   * - ``build/crossings/CROSSING/offset.txt``
+     - what ``signoff sim`` printed for the offset bench, vref from 1 Ohm and 100 Ohm
+   * - ``build/crossings/CROSSING/noise.txt``
+     - what it printed for the noise bench
    * - ``build/crossings/CROSSING/convert.txt``
      - what it printed for the four conversions
+   * - ``build/crossings/CROSSING/step.txt``
+     - what it printed for the four input steps from 50 Ohm
    * - ``build/crossings/overrange.txt``
      - the two over-range runs
    * - ``build/mismatch/CORNER.txt``
@@ -40,7 +44,7 @@ A target fails only when a run cannot give its figures: ``signoff sim`` cannot r
 Crossings
 ---------
 
-Every crossing runs the offset bench without mismatch, the noise bench, and the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``signoff/crossings/crossings.toml``, which includes the sign-off configuration and adds two corners. It lives below ``signoff`` because ``make signoff`` runs every configuration in ``signoff`` whole.
+Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``signoff/crossings/crossings.toml``, which includes the sign-off configuration and adds two corners. It lives below ``signoff`` because ``make signoff`` runs every configuration in ``signoff`` whole.
 
 .. list-table::
    :header-rows: 1

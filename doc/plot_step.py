@@ -11,9 +11,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from whisar.measure import MeasureError, falling_edges
+from whisar.measure import MeasureError, falling_edges, step_time
 from plot_common import deck_parameter
-from whisar.step_post import step_levels, step_time
+from whisar.step_post import step_levels
 from whisar.wrdata import TableError, column, read_table
 
 RUN = "build/signoff/whisar/spec/step/ss_cold_direction_1.0_idle_1.0_step_ohms_50.0_until_done_0.0"

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from whisar.measure import (MeasureError, average_power, code_error, decode_code, falling_edges, highest_over,
-                            logic_level, lowest_over, rising_edges, value_at)
+                            logic_level, lowest_over, rising_edges, step_time, value_at)
 from tests.waveforms import BITS, conversion_table
 
 
@@ -132,3 +132,17 @@ def test_highest_over_length_mismatch_fails():
         highest_over([1.0, 1.1], [1.8])
     with pytest.raises(MeasureError):
         highest_over([], [])
+
+
+def test_step_time_finds_a_rising_and_a_falling_step():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert step_time(time, [0.0, 0.0, 1.0, 1.0], 0.0, 1.0) == pytest.approx(1.5)
+    assert step_time(time, [1.0, 1.0, 1.0, 0.0], 1.0, 0.0) == pytest.approx(2.5)
+
+
+def test_step_time_with_two_crossings_fails():
+    time = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError):
+        step_time(time, [0.0, 1.0, 0.0, 1.0], 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        step_time(time, [0.0, 0.0, 0.0, 0.0], 0.0, 1.0)

@@ -25,6 +25,18 @@ def falling_edges(time, signal, threshold):
     return rising_edges(time, [-value for value in signal], -threshold)
 
 
+def step_time(time, signal, before, after):
+    """The one time at which signal crosses halfway from level before to level after."""
+    halfway = (before + after) / 2
+    if after > before:
+        crossings = rising_edges(time, signal, halfway)
+    else:
+        crossings = falling_edges(time, signal, halfway)
+    if len(crossings) != 1:
+        raise MeasureError(f"the signal crosses {halfway:.4f} V {len(crossings)} times, not once")
+    return crossings[0]
+
+
 def value_at(time, signal, when):
     """Signal at time when, linearly interpolated."""
     if not time[0] <= when <= time[-1]:
@@ -112,4 +124,4 @@ def average_power(time, powers, start, stop):
 
 
 __all__ = ["MeasureError", "TableError", "rising_edges", "falling_edges", "value_at", "logic_level",
-           "decode_code", "code_error", "highest_over", "lowest_over", "average_power"]
+           "step_time", "decode_code", "code_error", "highest_over", "lowest_over", "average_power"]

@@ -4,17 +4,12 @@ import math
 import sys
 
 from whisar.convert_post import BITS
-from whisar.measure import MeasureError, code_error, decode_code, rising_edges, value_at
+from whisar.measure import MeasureError, code_error, decode_code, falling_edges, step_time, value_at
 from whisar.post import run
 from whisar.wrdata import column
 
 # Settling allowance before the step and before R2
 SETTLE = 20e-9
-
-
-def falling_edges(time, signal, threshold):
-    """Times at which signal crosses threshold downwards."""
-    return rising_edges(time, [-value for value in signal], -threshold)
 
 
 def step_window(time, tp_on, trk, vdd):
@@ -28,17 +23,6 @@ def step_window(time, tp_on, trk, vdd):
         raise MeasureError(f"tp_on did not fall before trk fell at {r2 * 1e6:.3f} us")
     return f1_candidates[-1], r2
 
-
-def step_time(time, supply, flat, stepped):
-    """The one time at which the supply crosses halfway from flat to stepped."""
-    middle = (flat + stepped) / 2
-    if stepped > flat:
-        crossings = rising_edges(time, supply, middle)
-    else:
-        crossings = falling_edges(time, supply, middle)
-    if len(crossings) != 1:
-        raise MeasureError(f"supply crosses {middle:.4f} V {len(crossings)} times, not once")
-    return crossings[0]
 
 
 def follow(time, signal, reference, start, stop):

@@ -4,7 +4,7 @@ import sys
 
 from whisar.convert_post import BITS
 from whisar.measure import (MeasureError, code_error, decode_code, falling_edges, highest_over,
-                            lowest_over, rising_edges, value_at)
+                            lowest_over, rising_edges, step_time, value_at)
 from whisar.post import run
 from whisar.wrdata import column
 
@@ -21,17 +21,6 @@ def step_levels(vdd, direction):
     new_lsb = 128 + direction * 126.5
     return vdd / 2 - direction * (vdd / 2 + 0.05), new_lsb * vdd / 256, new_lsb
 
-
-def step_time(time, source, old, new):
-    """Time at which the input source crosses halfway from old to new, exactly once."""
-    halfway = (old + new) / 2
-    if new > old:
-        crossings = rising_edges(time, source, halfway)
-    else:
-        crossings = falling_edges(time, source, halfway)
-    if len(crossings) != 1:
-        raise MeasureError(f"the input crossed {halfway:.3f} V {len(crossings)} times, expected one step")
-    return crossings[0]
 
 
 def figures(table, vdd, direction, until_done):
