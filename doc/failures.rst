@@ -121,7 +121,7 @@ With start held high, a conversion of 50 mV below vss followed by an input of 25
 
 Cause: the input switches and both reset switches were released by the same delayed strobe, and above vcm the 4 um reset NMOS has only vdd/2 of gate drive and saturates. The plates then move about 1.8 V within a few nanoseconds through the low resistance of the transmission gates, and the array's 9 pC has nowhere to go but the top plate. While the converter idles with both switches on no order of switching can help.
 
-Fix: each tp_switch has an 8 um PMOS beside its NMOS, gated by tp_on_b, whose drive grows as the plate rises. A 3.6 kOhm poly resistor (res_high_po, 1 x 10 um) feeds the input switches, so the plates cannot move faster than the reset paths carry their charge. tp_on now closes one delay stage after the trial switches open and two stages before the input switches close, also on an asynchronous reset. In the same front-end deck from 50 Ohm with ss transistors, low passives, 1.62 V and -40 C, the top plate peaked at 1.580 V with a 2 um PMOS, 1.456 V with 4 um and 1.377 V with 8 um. Without the resistor, a 10 um PMOS and 10 pF on vcm still let it reach 1.61 V at tt. The resistor costs settling time: a 10 kOhm source settles to 0.05 LSB 1.1 us after a full-scale step at ss_cold, against 0.9 us without it.
+Fix: each tp_switch has an 8 um PMOS beside its NMOS, gated by tp_on_b, whose drive grows as the plate rises. A 3.6 kOhm poly resistor (res_high_po, 1 x 10 um) feeds the input switches, so the plates cannot move faster than the reset paths carry their charge. tp_on now rises one delay stage after the trial switches open and two stages before the input switches close, also on an asynchronous reset. At R0 at tt, tp_on crosses vdd/2 0.9 ns before trk does (the reference_code run at tt on commit 4937acb, read in its waveforms). In the same front-end deck from 50 Ohm with ss transistors, low passives, 1.62 V and -40 C, the top plate peaked at 1.580 V with a 2 um PMOS, 1.456 V with 4 um and 1.377 V with 8 um. Without the resistor, a 10 um PMOS and 10 pF on vcm still let it reach 1.61 V at tt. The resistor costs settling time: a 10 kOhm source settles to 0.05 LSB 1.1 us after a full-scale step at ss_cold, against 0.9 us without it. On the whole converter, from 50 Ohm at R0 and while idle, the top plate now stays at least 0.255 V under vdd and 0.545 V above vss after the step at every corner, and from 10 kOhm the step settles within 0.05 LSB up to 0.2 us after done at ss_cold (the step bench, ``signoff sim signoff/whisar.toml step`` at each corner on commit dd8150e).
 
 Hold node followed vref after sampling
 --------------------------------------
