@@ -15,11 +15,11 @@ vinput input 0 {vin_lsb*vdd/256}
 rinput input vin 10k
 
 * Clock, reset and start
-* Rising edges fall at 0.5 us + k us, so the reset release at 1.25 us is a
+* Rising edges fall at 0.5 us + k us, so the reset release at 0.25 us is a
 * quarter period from either edge.
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.255u {vdd})
 rreset reset rst_n 50
 vstart start_source 0 {vdd}
 rstart start_source start 50
@@ -52,7 +52,7 @@ set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 vdd xadc.xfront.top xadc.xfront.hold
 save xadc.xfront.b7 xadc.xfront.b6 xadc.xfront.b5 xadc.xfront.b4 xadc.xfront.b3
 save xadc.xfront.b2 xadc.xfront.b1 xadc.xfront.b0 xadc.xfront.bt
-tran 1n 13.8u 0 20n
+tran 1n 12.8u 0 50n
 let top = v(xadc.xfront.top)
 let hold = v(xadc.xfront.hold)
 wrdata convert.dat done data7 data6 data5 data4 data3 data2 data1 data0 vdd top hold

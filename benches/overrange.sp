@@ -13,16 +13,16 @@ vcommon common 0 {vdd/2}
 rcommon common vcm 1k
 
 * Input 50 mV below vss (side = -1) or above vref (side = 1), then next_lsb
-* The step comes at 9 us, in the bit trials of the first conversion, long
-* after its sampling ended at 5.5 us and well before the second samples.
-vinput input 0 pwl(0 {vdd/2 + side*(vdd/2 + 0.05)} 9u {vdd/2 + side*(vdd/2 + 0.05)}
-+ 9.01u {next_lsb*vdd/256})
+* The step comes at 8 us, in the bit trials of the first conversion, long
+* after its sampling ended at 4.5 us and well before the second samples.
+vinput input 0 pwl(0 {vdd/2 + side*(vdd/2 + 0.05)} 8u {vdd/2 + side*(vdd/2 + 0.05)}
++ 8.01u {next_lsb*vdd/256})
 rinput input vin 10k
 
 * Clock, reset and start
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.255u {vdd})
 rreset reset rst_n 50
 vstart start_source 0 {vdd}
 rstart start_source start 50
@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 vdd vin xadc.xfront.top
-tran 1n 23.8u 0 20n
+tran 1n 22.8u 0 50n
 let top = v(xadc.xfront.top)
 wrdata overrange.dat done data7 data6 data5 data4 data3 data2 data1 data0 vdd vin top
 .endc

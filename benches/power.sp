@@ -13,13 +13,13 @@ vcommon common 0 {vdd/2}
 rcommon common vcm 1k
 
 * Input ramp from 10% to 90% of vref over the three conversions
-vinput input 0 pwl(0 {0.1*vdd} 33.8u {0.9*vdd})
+vinput input 0 pwl(0 {0.1*vdd} 32.8u {0.9*vdd})
 rinput input vin 10k
 
 * Clock, reset and start
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.255u {vdd})
 rreset reset rst_n 50
 vstart start_source 0 {vdd}
 rstart start_source start 50
@@ -48,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0
 save supply reference common i(vsupply) i(vreference) i(vcommon)
-tran 1n 33.8u 0 20n
+tran 1n 32.8u 0 50n
 let p_vdd = -v(supply) * i(vsupply)
 let p_vref = -v(reference) * i(vreference)
 let p_vcm = -v(common) * i(vcommon)

@@ -11,9 +11,9 @@
 .param vin_lsb={floor(64.5/(1+vref_step))+0.5}
 
 * Supply and reference from one source, stepped between F1 and R2
-* vref equals vdd in the application. The step lands at 5.25 us, between
-* F1 at 5 us and R2 at 5.5 us, with a 5 ns edge.
-vsupply supply 0 pwl(0 {vdd} 5.25u {vdd} 5.255u {vdd*(1+vref_step)})
+* vref equals vdd in the application. The step lands at 4.25 us, between
+* F1 at 4 us and R2 at 4.5 us, with a 5 ns edge.
+vsupply supply 0 pwl(0 {vdd} 4.25u {vdd} 4.255u {vdd*(1+vref_step)})
 rsupply supply vdd 1
 rreference supply vref 100
 rground vss 0 1
@@ -25,7 +25,7 @@ rinput input vin 10k
 * Clock, reset and start, as in the convert bench
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.255u {vdd})
 rreset reset rst_n 50
 vstart start_source 0 {vdd}
 rstart start_source start 50
@@ -54,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 supply input vref
 save xadc.tp_on xadc.trk xadc.xfront.top xadc.xfront.hold
-tran 1n 13.8u 0 20n
+tran 1n 12.8u 0 50n
 let tp_on = v(xadc.tp_on)
 let trk = v(xadc.trk)
 let top = v(xadc.xfront.top)

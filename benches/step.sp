@@ -11,20 +11,20 @@
 * start. until_done = 0 stops 0.2 us after the F1 that follows the step, and
 * 1 runs on to the done of that conversion. The default delay steps in bit 0's
 * trial, so the plates jump from their trial levels to the new input at R0.
-* restart = 1 asserts rst_n from 9.25 us to 10.25 us, inside the first
-* conversion, and restart = 2 lets start fall at 9.25 us and rise again at
-* 14.3 us, so tracking restarts on the reset or at the done after start fell.
-* Both want the step before 9.25 us (step_delay_us = -5).
+* restart = 1 asserts rst_n from 8.25 us to 9.25 us, inside the first
+* conversion, and restart = 2 lets start fall at 8.25 us and rise again at
+* 13.3 us, so tracking restarts on the reset or at the done after start fell.
+* Both want the step before 8.25 us (step_delay_us = -5).
 .param step_ohms=10k direction=1 idle=0 step_delay_us=-0.75 until_done=1 restart=0
 
 * Event times
-* The first done rises at 13.5 us with start held high. With idle = 1 the
-* step comes after the reset synchroniser lets go (2.5 us) and start rises
-* 50 ns later, so F1 falls at 7 us and done at 15.5 us. The expressions are
+* The first done rises at 12.5 us with start held high. With idle = 1 the
+* step comes after the reset synchroniser lets go (1.5 us) and start rises
+* 50 ns later, so F1 falls at 6 us and done at 14.5 us. The expressions are
 * written without spaces because signoff takes only the first word after an
 * equals sign when it looks for the parameters that a deck uses.
-.param step_time={idle*2.75u+(1-idle)*(13.5u+step_delay_us*1u)}
-.param stop_time={7.2u+(1-idle)*8u+until_done*8.6u+(restart==2)*3u}
+.param step_time={idle*1.75u+(1-idle)*(12.5u+step_delay_us*1u)}
+.param stop_time={6.2u+(1-idle)*8u+until_done*8.6u+(restart==2)*3u}
 .csparam stop_time={stop_time}
 
 * Supplies and references through their source impedances
@@ -44,10 +44,10 @@ rinput input vin {step_ohms}
 * Clock, reset and start
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1.25u 0 1.255u {vdd} 9.25u {vdd} 9.255u {restart==1?0:vdd} 10.25u {restart==1?0:vdd} 10.255u {vdd})
+vreset reset 0 pwl(0 0 0.25u 0 0.255u {vdd} 8.25u {vdd} 8.255u {restart==1?0:vdd} 9.25u {restart==1?0:vdd} 9.255u {vdd})
 rreset reset rst_n 50
-vstart start_source 0 pwl(0 {(1 - idle)*vdd} 2.8u {(1 - idle)*vdd} 2.805u {vdd} 9.25u {vdd} 9.255u {restart==2?0:vdd}
-+ 14.3u {restart==2?0:vdd} 14.305u {vdd})
+vstart start_source 0 pwl(0 {(1 - idle)*vdd} 1.8u {(1 - idle)*vdd} 1.805u {vdd} 8.25u {vdd} 8.255u {restart==2?0:vdd}
++ 13.3u {restart==2?0:vdd} 13.305u {vdd})
 rstart start_source start 50
 
 * Converter
@@ -74,7 +74,7 @@ set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 vdd vss input vin common
 save xadc.tp_on xadc.xfront.top xadc.xfront.hold xadc.xfront.b7
-tran 1n $&stop_time 0 20n
+tran 1n $&stop_time 0 50n
 let top = v(xadc.xfront.top)
 let hold = v(xadc.xfront.hold)
 let b7 = v(xadc.xfront.b7)

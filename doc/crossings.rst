@@ -39,7 +39,7 @@ Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 un
    * - ``FOLDER/spec/BENCH/RUN``
      - each run's deck, log, waveforms and post log
 
-A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured and does not stand in ``signoff/pending``. A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` itself exits with 1 whenever model_agreement is not measured, which it is not while the model is not built, and with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
+A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured, does not stand in ``signoff/pending`` and is not one that the sweep leaves unmeasured on purpose (step_code, in the step runs that stop after F1). A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` itself exits with 1 whenever model_agreement is not measured, which it is not while the model is not built, and with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
 
 Crossings
 ---------
@@ -87,7 +87,7 @@ Conversions
 
 The code error is the code minus the floor of the input. The specification allows ±2 LSB at every corner. ``signoff sim`` also prints codes_typical (±1 LSB) at the crossings, because ``--corner`` takes the place of the row's own corners. The top plate must stay between 0 V and vdd. Top over vdd is its highest excess over the supply, so a negative figure is inside the rail. The plate columns give the lowest bottom plate and the highest bottom plate's excess over vdd, which no row bounds.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/convert.txt``).
+Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/convert.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -106,47 +106,47 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/convert.txt
      - 0
      - 0.972
      - -0.126
-     - -0.254
+     - -0.253
      - 0.025
    * -
      - 127.5
      - 127
      - 0
      - 0.559
-     - -0.835
-     - -0.271
-     - 0.089
+     - -0.833
+     - -0.270
+     - 0.087
    * -
      - 128.5
      - 128
      - 0
      - 0.980
      - -0.554
-     - -0.174
-     - 0.106
+     - -0.173
+     - 0.102
    * -
      - 254.5
      - 254
      - 0
-     - 0.135
-     - -0.958
-     - -0.048
-     - 0.106
+     - 0.136
+     - -0.961
+     - -0.046
+     - 0.101
    * - ff_hot_1v62
      - 1.5
      - 1
      - 0
-     - 0.789
-     - -0.102
+     - 0.790
+     - -0.101
      - -0.367
      - 0.031
    * -
      - 127.5
      - 127
      - 0
-     - 0.378
-     - -0.695
-     - -0.370
+     - 0.381
+     - -0.697
+     - -0.371
      - 0.081
    * -
      - 128.5
@@ -155,31 +155,31 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/convert.txt
      - 0.798
      - -0.456
      - -0.137
-     - 0.089
+     - 0.086
    * -
      - 254.5
      - 254
      - 0
-     - 0.122
-     - -0.776
+     - 0.123
+     - -0.780
      - -0.040
-     - 0.089
+     - 0.086
    * - ff_rc_high
      - 1.5
      - 1
      - 0
      - 0.964
-     - -0.110
-     - -0.360
+     - -0.111
+     - -0.359
      - 0.036
    * -
      - 127.5
      - 127
      - 0
-     - 0.557
-     - -0.855
+     - 0.558
+     - -0.860
      - -0.368
-     - 0.093
+     - 0.092
    * -
      - 128.5
      - 128
@@ -187,89 +187,229 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/convert.txt
      - 0.975
      - -0.549
      - -0.194
-     - 0.121
+     - 0.117
    * -
      - 254.5
      - 254
      - 0
-     - 0.135
-     - -0.949
-     - -0.048
-     - 0.122
+     - 0.136
+     - -0.954
+     - -0.046
+     - 0.117
    * - ss_rc_low
      - 1.5
      - 1
      - 0
      - 0.795
-     - -0.116
-     - -0.269
+     - -0.115
+     - -0.268
      - 0.021
    * -
      - 127.5
      - 127
      - 0
-     - 0.445
-     - -0.677
+     - 0.443
+     - -0.683
      - -0.279
      - 0.067
    * -
      - 128.5
      - 128
      - 0
-     - 0.802
-     - -0.459
-     - -0.193
-     - 0.066
+     - 0.797
+     - -0.460
+     - -0.194
+     - 0.063
    * -
      - 254.5
      - 254
      - 0
      - 0.122
-     - -0.786
-     - -0.042
+     - -0.788
+     - -0.044
      - 0.068
 
-Every code is right, and the top plate stays at least 0.10 V inside vdd and 0.12 V above ground at every crossing. The bottom plates leave the rails for about a nanosecond at a switching edge: a plate held at ground dips to -0.37 V when the dropped MSB falls, and a plate held at vref rises up to 0.12 V above vdd for about 3 ns when the next bit is set and lifts the top plate (bit 7 at R3 at 254.5 LSB at ff_rc_high, the run's ``convert.dat``). Both stay well under a junction's turn-on voltage. No row bounds the bottom plates.
+
+Every code is right, the model reads the same code in every run, and the top plate stays at least 0.10 V inside vdd and 0.12 V above ground at every crossing. The bottom plates leave the rails for about a nanosecond at a switching edge: a plate held at ground dips to -0.37 V when the dropped MSB falls (127.5 LSB at ff_hot at 1.62 V), and a plate held at vref rises up to 0.12 V above vdd for about 3 ns when the next bit is set and lifts the top plate (254.5 LSB at ff_rc_high). No row bounds the bottom plates, and ``doc/failures.rst`` explains why.
 
 Comparator
 ~~~~~~~~~~
 
 The flip point is taken without mismatch and must lie within ±0.2 LSB (offset_systematic). The noise is the estimate from ``.noise`` and must stay under 0.25 LSB rms (comparator_noise). alpha is the share of the top plate's capacitance that the array holds, measured by the noise bench.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings/CROSSING/blocks.txt``).
+Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/offset.txt`` and ``noise.txt``).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Flip point (LSB)
+     - Flip point, vref from 1 Ohm (LSB)
+     - Flip point, vref from 100 Ohm (LSB)
      - Noise (LSB rms)
      - alpha
    * - ss_cold_1v98
-     - -0.070
-     - 0.029
-     - 0.870
-   * - ff_hot_1v62
-     - -0.023
-     - 0.054
-     - 0.855
-   * - ff_rc_high
      - -0.039
+     - -0.070
+     - 0.030
+     - 0.869
+   * - ff_hot_1v62
+     - 0.023
+     - -0.039
+     - 0.056
+     - 0.853
+   * - ff_rc_high
+     - 0.023
+     - -0.008
      - 0.052
-     - 0.870
+     - 0.869
    * - ss_rc_low
-     - -0.148
+     - -0.023
+     - -0.055
      - 0.031
-     - 0.855
+     - 0.853
 
-Every flip point and every noise figure is met. The first run of these crossings, with the hold node's capacitor behind one NMOS, put the flip point at -0.34 LSB at ss_rc_low, a miss. The hold node now copies the array's switch paths of the MSB trial, and ``doc/failures.rst`` has the note. The table is the run after that fix.
+
+Every flip point and every noise figure is met, with vref from either source. The flip points with vref from 1 Ohm and from 100 Ohm differ by 0.06 LSB at most, so the hold node's reference copy moves with the strobe's kickback as vref does. An earlier run of these crossings, with the hold node's capacitor behind one NMOS, put the flip point at -0.34 LSB at ss_rc_low, a miss that ``doc/failures.rst`` records with its fix.
+
+Input steps
+~~~~~~~~~~~
+
+The step bench steps the input from 50 Ohm by nearly the full range, up from 50 mV below vss to 254.5 LSB and down from 50 mV above vref to 1.5 LSB, at R0 of the second conversion (the step comes in the bit trials of the first) and while the converter idles with start low. The figures are the extremes over the whole run, against the local vss and vdd. ``signoff sim`` also runs step_latest's delay of 0.2 us at every point, which only the upward step at R0 uses, and those runs are left out of the table.
+
+Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/step.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step
+     - Direction
+     - Lowest top plate (V)
+     - Top over vdd (V)
+     - Lowest hold node (V)
+     - Hold over vdd (V)
+   * - ss_cold_1v98
+     - at R0
+     - down
+     - 0.082
+     - -0.972
+     - 0.781
+     - -0.986
+   * -
+     - at R0
+     - up
+     - 0.975
+     - -0.073
+     - 0.983
+     - -0.835
+   * -
+     - while idle
+     - down
+     - 0.702
+     - -0.988
+     - 0.781
+     - -0.987
+   * -
+     - while idle
+     - up
+     - 0.988
+     - -0.472
+     - 0.989
+     - -0.837
+   * - ff_hot_1v62
+     - at R0
+     - down
+     - 0.072
+     - -0.789
+     - 0.629
+     - -0.806
+   * -
+     - at R0
+     - up
+     - 0.797
+     - -0.050
+     - 0.801
+     - -0.659
+   * -
+     - while idle
+     - down
+     - 0.522
+     - -0.808
+     - 0.629
+     - -0.808
+   * -
+     - while idle
+     - up
+     - 0.807
+     - -0.394
+     - 0.808
+     - -0.657
+   * - ff_rc_high
+     - at R0
+     - down
+     - 0.083
+     - -0.965
+     - 0.784
+     - -0.982
+   * -
+     - at R0
+     - up
+     - 0.974
+     - -0.058
+     - 0.981
+     - -0.788
+   * -
+     - while idle
+     - down
+     - 0.703
+     - -0.986
+     - 0.786
+     - -0.986
+   * -
+     - while idle
+     - up
+     - 0.986
+     - -0.643
+     - 0.987
+     - -0.793
+   * - ss_rc_low
+     - at R0
+     - down
+     - 0.071
+     - -0.796
+     - 0.636
+     - -0.808
+   * -
+     - at R0
+     - up
+     - 0.798
+     - -0.065
+     - 0.803
+     - -0.768
+   * -
+     - while idle
+     - down
+     - 0.528
+     - -0.809
+     - 0.637
+     - -0.808
+   * -
+     - while idle
+     - up
+     - 0.808
+     - -0.239
+     - 0.809
+     - -0.769
+
+
+Both nodes stay inside the rails at every crossing. The extremes of the runs at R0 come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.239 V under vdd (ss_rc_low, the step up at R0) and 0.522 V above vss (ff_hot at 1.62 V, the step down while idle), read in the runs' ``step.dat``.
 
 Over-range input
 ----------------
 
 The overrange bench (``benches/overrange.sp``) converts twice at tt. The first conversion samples an input 50 mV below vss (``side`` = -1) or 50 mV above vref (``side`` = 1). At 9 us, in the bit trials of the first conversion, the source behind the 10 kOhm input resistor steps to ``next_lsb``, which the second conversion samples. The run stops just after the second done. ``whisar/overrange_post.py`` prints both codes, the second code's error and the top plate's extremes over both conversions. The first code must be 0 below the range and 255 above it, and the second must be right.
 
-Made by ``make crossings`` on 2026-12-25 (``build/crossings/overrange.txt``), at tt with ``next_lsb`` = 127.5.
+Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/overrange.txt``), at tt with ``next_lsb`` = 127.5.
 
 .. list-table::
    :header-rows: 1
@@ -284,14 +424,15 @@ Made by ``make crossings`` on 2026-12-25 (``build/crossings/overrange.txt``), at
      - 0
      - 127
      - 0
-     - 0.449
-     - -0.059
+     - 0.450
+     - -0.057
    * - 50 mV above vref
      - 255
      - 127
      - 0
-     - 0.076
-     - -0.760
+     - 0.077
+     - -0.766
+
 
 The codes are right on both sides, the next conversion is unaffected, and the top plate stays inside the rails. An earlier run of this bench, with bit 7's PMOS at 38 um, took the top plate 28 mV above vdd below the range, a miss that ``doc/failures.rst`` records with its fix.
 
@@ -300,7 +441,7 @@ Mismatch sweep
 
 ``make mismatch`` converts the specification's 16 inputs at ss_cold and ff_hot, once without mismatch and with three fixed-seed mismatch samples of the whole converter (signoff's default seed). The codes must lie within ±2 LSB at these corners. The row codes_mismatch in CI runs 127.5 and 128.5 LSB the same way at tt.
 
-Made by ``make mismatch`` on 2026-12-25 (``build/mismatch/CORNER.txt``).
+Made by ``make mismatch`` on 2026-12-25 (``build/mismatch/CORNER.txt``), on the circuit of commit 56d156d, before the reset switches gained their PMOS, the input its resistor and the hold node its reference copy. The sweep was not run again on the present circuit.
 
 .. list-table::
    :header-rows: 1

@@ -263,7 +263,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
 
 The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (ss_cold, read in the runs' ``step.dat``).
 
-A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 8.5 µs, in its bit trials. A reset asserted at 9.25 µs restarted tracking at once, with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 9.25 µs let the conversion finish and restarted tracking at its done, with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on commit dd8150e, read in each run's ``step.dat``). These two runs are not in CI.
+A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2``, read in each run's ``step.dat``). These two runs are not in CI.
 
 .. figure:: step.png
 

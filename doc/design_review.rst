@@ -84,7 +84,7 @@ First review
      - Reset released on a clock edge
      - A release at 1 us meets the rising edge inside the flip-flops' recovery window.
      - minor
-     - rst_n is released at 1.25 us, and sar_ctrl synchronises rst_n and start with two flip-flops each.
+     - rst_n is released a quarter period from either clock edge (at 1.25 us, and at 0.25 us since the benches were shortened), and sar_ctrl synchronises rst_n and start with two flip-flops each.
      - Every transistor bench, the logic bench's resets within a conversion, and the reset test.
      - yes
    * - 11

@@ -107,7 +107,7 @@ bash .ci/install && make check
 
 ## Benches
 
-Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vref through 100 Ω (the offset and reference benches also through 1 Ω), vcm through 1 kΩ, clk with 5 ns edges through 50 Ω, and vdd and vss through 1 Ω each, and holds rst_n low until 1.25 µs. The reference benches feed vref from the vdd source.
+Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vref through 100 Ω (the offset and reference benches also through 1 Ω), vcm through 1 kΩ, clk with 5 ns edges through 50 Ω, and vdd and vss through 1 Ω each, and holds rst_n low until 0.25 µs, a quarter period from either clock edge. The reference benches feed vref from the vdd source.
 
 | Bench | What it does | Prints |
 |---|---|---|
