@@ -140,3 +140,12 @@ With vss fed through 1 Ohm, the offset bench's flip point without mismatch at ss
 Cause: the decisions were not monotonic in the input. A sweep of 16 inputs 1/16 LSB apart showed the comparator deciding both ways in a band of about 0.4 LSB around the flip point, with the top plate minus the hold node at the strobe moving smoothly by 0.35 mV a step. At the default reltol of 1e-3 the solver's error in the currents during the strobe was larger than that difference.
 
 Fix: the offset bench sets reltol to 1e-5. The same sweep then decided monotonically and flipped between -0.125 and -0.0625 LSB, as it did with 0.2 ns steps, for 37% more CPU time against 18 times more with the short steps. The flip points of the previous figures (+0.117 LSB at ss_cold among them) carried up to about 0.25 LSB of this error.
+
+CI over its time budget after the step and reference rows
+---------------------------------------------------------
+
+The first clean CI run with the step and reference rows, of commit 23271dc, passed but took 2169 s of wall time and 233 CPU minutes on 8 cores, against a budget of 30 minutes and 200 CPU minutes. On a 2-core machine that would have come close to CI's two hours.
+
+Cause: the convert runs took 150 s each on average there, against 96 s in the CI run of the last landing, and the 21 step runs added 44 CPU minutes. Most of the first is this machine: the convert deck of commit a1b31b0 and that of the new circuit, run side by side here, each took 124 s for the conversion, where the same deck took 67 s on the machine of the last landing.
+
+Fix: every converter bench releases rst_n at 0.25 us instead of 1.25 us, still a quarter period from either clock edge, so each conversion ends a microsecond earlier, and lets the solver take up to 50 ns between clock edges instead of 20 ns. The timepoint source still holds steps to 0.25 ns for 6 ns after every edge. In hand-run copies of the convert deck at tt, two at once, each change alone took the conversion from 137 s to 111 s and 113 s, with the same code and the node extremes within 9 mV. The 10 kOhm step rows hold to the step at R0, which leaves 1.5 us to F1, because the step while idle comes 4.25 us ahead of F1 and settled within 0.0002 LSB at tt and ss_cold. With these changes the clean CI run of commit afb6027 took 1841 s and 203 CPU minutes, still just over both. The noise deck's timing transient then took steps of at most 20 ps instead of 5 ps, which took a copy of the deck at tt from 5.4 s to 1.9 s of CPU and moved the integration time by 0.7% and the noise estimate by 0.4%.
