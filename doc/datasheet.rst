@@ -1,7 +1,7 @@
 whisar datasheet
 ================
 
-whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.8 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
+whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.75 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
 
 How it works
 ------------
@@ -77,7 +77,7 @@ The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit 53737d0 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit 49616ef on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -114,65 +114,65 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Model and extracted
    * - Largest abs(DNL)
      - Ramp of 8320 conversions, 10 samples
-     - 0.157 LSB
+     - 0.156 LSB
      - 0.125 LSB
-     - 0.188 LSB
+     - 0.187 LSB
      - at most 0.5 LSB
      - Model
    * - Largest abs(INL)
      - Same ramp, end-point
-     - 0.156 LSB
-     - 0.132 LSB
-     - 0.156 LSB
+     - 0.151 LSB
+     - 0.125 LSB
+     - 0.191 LSB
      - at most 0.75 LSB
      - Model
    * - SNDR, lowest
      - 49.78 kHz, -0.28 dBFS, 4096 conversions, 10 samples
-     - 49.51 dB
+     - 49.39 dB
      - 49.42 dB
-     - 49.46 dB
+     - 49.40 dB
      - at least 46.9 dB
      - Model
    * - Power, vdd and vref
      - Ramp of conversions at 100 kS/s
-     - 2.78 µW (vdd 1.26, vref 1.52)
+     - 2.75 µW (vdd 1.23, vref 1.52)
      -
      -
      - at most 10 µW, stretch 6 µW
      - Extracted
    * - Comparator offset, sigma
      - 30 samples at 1.62 V
-     - 0.49 LSB
+     - 0.45 LSB
      -
      -
      - at most 1 LSB
      - Extracted
    * - MSB flip point without mismatch
-     - Offset bench
-     - -0.070 LSB
-     - +0.117 LSB
-     - -0.039 LSB
+     - Offset bench, vref from 1 Ω and from 100 Ω
+     - -0.055 to -0.008 LSB
+     - -0.070 to -0.039 LSB
+     - +0.008 to +0.055 LSB
      - ±0.2 LSB
      - Extracted
    * - Comparator noise
      - .noise estimate at a decision
-     - 0.040 LSB rms
-     - 0.031 LSB rms
+     - 0.042 LSB rms
+     - 0.027 LSB rms
      - 0.053 LSB rms
      - at most 0.25 LSB rms
      - Extracted
    * - Lowest top plate
      - 16 inputs
-     - 0.129 V
+     - 0.130 V
      - 0.111 V
-     - 0.149 V
+     - 0.150 V
      - at least 0 V
      - Extracted
    * - Highest top plate, above vdd
      - 16 inputs
-     - -0.110 V
+     - -0.109 V
      - -0.104 V
-     - -0.128 V
+     - -0.127 V
      - at most 0 V
      - Extracted
    * - Bit weight error, largest
@@ -184,15 +184,15 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Extracted array
    * - α
      - Noise bench, vref step
-     - 0.864
-     - 0.870
-     - 0.856
+     - 0.862
+     - 0.869
+     - 0.853
      -
      - Extracted
 
-The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.16 ns at tt), then divided by α and the LSB.
+The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.07 ns at tt), then divided by α and the LSB.
 
-The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 41.6 ns of setup slack and 0.38 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 47.1 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 64 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 41.7 ns of setup slack and 0.44 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 47.1 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 64 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
 
 Input steps and reference moves
 -------------------------------
@@ -201,7 +201,7 @@ The input may step by the full range at any time, for example when a multiplexer
 
 An input that steps after done rises is tracked for less time before F1. From a 10 kΩ source at ss_cold, a step of nearly full scale up to 0.2 µs after done still settles within 0.05 LSB before F1 (step_latest). Step the input no later than that, or before done rises.
 
-The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code.
+The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - at least 0 V, at most 0 V
    * - Tracking error before F1
      - Step from 10 kΩ, at R0 and while idle, up and down
-     - -0.0002 to +0.0001 LSB
+     - -0.0002 to +0.00003 LSB
      - -0.008 to +0.001 LSB
      -
      - ±0.05 LSB
@@ -245,7 +245,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
    * - Tracking error, step 0.2 µs after done
      - 10 kΩ, up
      -
-     - -0.037 LSB
+     - -0.035 LSB
      -
      - ±0.05 LSB
    * - Flip point shift against the ratiometric shift
@@ -261,13 +261,13 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      -
      - 0 LSB
 
-The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (ss_cold, read in the runs' ``step.dat``).
+The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``).
 
-A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2``, read in each run's ``step.dat``). These two runs are not in CI.
+A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on commit afb6027, read in each run's ``step.dat``). These two runs are not in CI.
 
 .. figure:: step.png
 
-   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run above (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
 
 Error budget
 ------------
@@ -276,11 +276,11 @@ The table sets each error source, computed from the design's own figures, agains
 
 .. include:: error_budget.rst
 
-kT/C is that of the top plate and the hold node, each sampled once, divided by α. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the samples (0.51 to 0.58 LSB) is what makes one sample in three read 127.5 LSB as 128, and the model, with that sample's offset, reads the same code. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
+kT/C is that of the top plate and the hold node, each sampled once, divided by α. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the model's samples is 0.34 to 0.37 LSB at the three corners. In the whole converter at tt, mismatch sample 3 reads both 127.5 and 128.5 LSB one code high, and the model, with that sample's offset, reads the same codes. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
 
 The measured DNL of 0.09 to 0.19 LSB is larger than the mismatch alone would give. The ramp puts 32 conversions in each code, so one conversion is 0.031 LSB, and the comparator noise moves each transition by a few conversions, so the worst of 254 codes reads several conversions off. The record's resolution and the noise, not the array, set the measured DNL, and both leave more than half of the limit.
 
-The specification sets the unit near 20 fF, and at that size both the unit mismatch and kT/C leave wide margins. The table below shows what other unit sides would give, scaled from the typical corner. A larger unit would also slow the sampling through a 10 kΩ source, whose time constant is about 54 ns with the drawn array at the typical corner.
+The specification sets the unit near 20 fF, and at that size both the unit mismatch and kT/C leave wide margins. The table below shows what other unit sides would give, scaled from the typical corner. A larger unit would also slow the sampling through a 10 kΩ source, whose time constant is about 74 ns through the 3.6 kΩ input resistor with the drawn array at the typical corner.
 
 .. include:: error_budget_area.rst
 
@@ -299,7 +299,7 @@ Each plot is made by the script of the same name in ``doc/`` from the output of 
 
 .. figure:: conversion.png
 
-   One conversion of 127.5 LSB on transistors at tt, with the extracted array (``doc/plot_conversion.py``). The top plate approaches the hold node from below, trial by trial. The bottom plates leave the rails for under a nanosecond at the switching edges (down to -0.41 V and up to 0.12 V above vdd over all corners). They are driven nodes and the sampled charge does not see it. No row bounds them.
+   One conversion of 127.5 LSB on transistors at tt, with the extracted array (``doc/plot_conversion.py``). The top plate approaches the hold node from below, trial by trial. The bottom plates leave the rails for under a nanosecond at the switching edges (down to -0.41 V and up to 0.11 V above vdd over all corners, in the CI run above). They are driven nodes and the sampled charge does not see it. No row bounds them.
 
 .. figure:: power.png
 

@@ -8,17 +8,17 @@
      - ss_cold
      - ff_hot
    * - Attenuation alpha
-     - 0.864
-     - 0.870
-     - 0.856
+     - 0.862
+     - 0.869
+     - 0.853
    * - Array capacitance, mean (pF)
      - 5.407
      - 6.338
      - 4.580
    * - Top-plate parasitic, mean (fF)
-     - 855
-     - 945
-     - 773
+     - 868
+     - 959
+     - 787
    * - kT/C of top plate and hold node (LSB rms)
      - 0.0060
      - 0.0054
@@ -36,26 +36,26 @@
      - 0.040
      - 0.055
    * - Comparator offset, mean over the samples (LSB)
-     - -0.145
-     - -0.139
-     - -0.129
+     - -0.083
+     - -0.109
+     - +0.004
    * - Comparator offset sigma over the samples (LSB)
-     - 0.508
-     - 0.584
-     - 0.510
+     - 0.357
+     - 0.365
+     - 0.344
    * - SNDR from quantisation, noise and mismatch (dB)
-     - 49.53
+     - 49.52
      - 49.56
      - 49.49
    * - Measured largest abs(DNL) (LSB)
-     - 0.157
+     - 0.156
      - 0.125
-     - 0.188
+     - 0.187
    * - Measured largest abs(INL) (LSB)
-     - 0.156
-     - 0.132
-     - 0.156
+     - 0.151
+     - 0.125
+     - 0.191
    * - Measured lowest SNDR (dB)
-     - 49.51
+     - 49.39
      - 49.42
-     - 49.46
+     - 49.40

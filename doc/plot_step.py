@@ -16,7 +16,7 @@ from plot_common import deck_parameter
 from whisar.step_post import step_levels
 from whisar.wrdata import TableError, column, read_table
 
-RUN = "build/signoff/whisar/spec/step/ss_cold_direction_1.0_idle_1.0_step_ohms_50.0_until_done_0.0"
+RUN = "build/signoff/whisar/spec/step/ss_cold_direction_1_idle_1_step_ohms_50_until_done_0"
 TABLE = "step.dat"
 DECK = "run.sp"
 PNG = "doc/step.png"

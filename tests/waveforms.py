@@ -41,8 +41,8 @@ def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, 
 
     The first conversion's F1 is at 0.5 us and its done at 1 us, the input
     steps at 1.5 us, the next F1 is at 3 us and its done at 5 us. Over the
-    20 ns before that F1, b7 - top leads input - common by error_lsb; before
-    that it leads by 3 LSB (2 LSB at the first F1), and after it lags by 4.
+    20 ns before that F1, b7 - top exceeds input - common by error_lsb; before
+    that it exceeds it by 3 LSB (2 LSB at the first F1), and after it lags by 4.
     top, hold and vss list (start, stop, volts) spans over a flat 0.9 V, 0.9 V
     and 0 V. vdd dips by 10 mV wherever top or hold is above vdd.
     """
@@ -77,13 +77,13 @@ def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, 
             edge = first_f1 if t < first_done else f1
             tp_on = vdd * (edge + 0.5e-9 - t) / 1e-9
         if t < first_done:
-            lead = 2 * lsb
+            offset = 2 * lsb
         elif t < f1 - 20e-9:
-            lead = 3 * lsb
+            offset = 3 * lsb
         elif t < f1:
-            lead = error_lsb * lsb
+            offset = error_lsb * lsb
         else:
-            lead = -4 * lsb
+            offset = -4 * lsb
         top_volts = span_value(top, t, 0.9)
         hold_volts = span_value(hold, t, 0.9)
         table["time"].append(t)
@@ -98,5 +98,5 @@ def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, 
         table["tp_on"].append(tp_on)
         table["top"].append(top_volts)
         table["hold"].append(hold_volts)
-        table["b7"].append(source - vdd / 2 + top_volts + lead)
+        table["b7"].append(source - vdd / 2 + top_volts + offset)
     return table
