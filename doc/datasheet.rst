@@ -201,7 +201,7 @@ The input may step by the full range at any time, for example when a multiplexer
 
 An input that steps after done rises is tracked for less time before F1. From a 10 kΩ source at ss_cold, a step of nearly full scale up to 0.2 µs after done still settles within 0.05 LSB before F1 (step_latest). Step the input no later than that, or before done rises.
 
-The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists.
+The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists: the capacitor array drawn and extracted, the other blocks schematics and kit cells with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      -
      - 0 LSB
 
-The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``).
+The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``). The bottom plates were read in copies of the CI run's twelve step decks from 50 Ω, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
 
 A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on commit afb6027, read in each run's ``step.dat``). These two runs are not in CI.
 
