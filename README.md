@@ -66,7 +66,7 @@ The crossings of the specification's ranges and the mismatch sweep run outside C
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 57 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 49616ef, alone on the machine on 2026-12-25, took 56.2 s user and 1.1 s system, 47 s of it for the conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in the 1,464 transistors of sar_ctrl's kit cells takes most of the time.
 
-The CI run of commit 49616ef took 1079 s of wall time (18.0 minutes) and 113 CPU minutes (6693 s user and 118 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. This machine's speed varied during the session. The clean CI run of commit afb6027, whose benches and circuit are the same but for the noise deck's 5 ps steps, took 1841 s and 203 CPU minutes two hours earlier, when a convert run took 150 s on average against 71 s in the later run, and the run of commit 23271dc, before the benches were shortened, took 2169 s and 233 CPU minutes. A last clean run, of commit 5a4760b, whose changes since 49616ef are the documents, the plots, names in a test helper and the step plot's default folder, ended the same way in 1103 s and 117 CPU minutes (6915 s user and 120 s system). From the times of each run folder's files in the run of 49616ef:
+The CI run of commit 49616ef took 1079 s of wall time (18.0 minutes) and 113 CPU minutes (6693 s user and 118 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. This machine's speed varied during the session. The clean CI run of commit afb6027, whose benches and circuit are the same but for the noise deck's 5 ps steps, took 1841 s and 203 CPU minutes two hours earlier, when a convert run took 150 s on average against 71 s in the later run, and the run of commit 23271dc, before the benches were shortened, took 2169 s and 233 CPU minutes. A last clean run, of commit 5a4760b, whose changes since 49616ef are the documents, the plots, names in a test helper and the step plot's default folder, ended the same way in 1103 s and 117 CPU minutes (6915 s user and 120 s system). The run of commit e81ad1f, the final tree but for this sentence, whose further changes are the datasheet's words on the step runs, ended the same way in 1201 s and 129 CPU minutes (7609 s user and 124 s system). From the times of each run folder's files in the run of 49616ef:
 
 | Configuration | Work | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|---|
