@@ -106,7 +106,7 @@ define run_sweep
 	echo "$(1): every run gave its figures"
 endef
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch steps
 crossings: netlists layout
 	$(call run_sweep,$(BUILD)/crossings/ss_cold_1v98/offset,offset,$(CROSSINGS_CONFIG) offset --corner ss_cold --at vdd=1.98 --at vref_ohms=$(VREF_SOURCES) --samples 0)
 	$(call run_sweep,$(BUILD)/crossings/ss_cold_1v98/noise,noise,$(CROSSINGS_CONFIG) noise --corner ss_cold --at vdd=1.98 --samples 0)
@@ -130,3 +130,11 @@ crossings: netlists layout
 mismatch: netlists layout
 	$(call run_sweep,$(BUILD)/mismatch/ss_cold,convert,signoff/whisar.toml convert --corner ss_cold --at vin_lsb=$(MISMATCH_INPUTS) --samples 3)
 	$(call run_sweep,$(BUILD)/mismatch/ff_hot,convert,signoff/whisar.toml convert --corner ff_hot --at vin_lsb=$(MISMATCH_INPUTS) --samples 3)
+
+# A step at every half clock of the second conversion, from its R0 on
+# The times sit between clock edges, so no step lands on a sampling edge.
+STEP_TIMES := 0.25,0.75,1.25,1.75,2.25,2.75,3.25,3.75,4.25,4.75,5.25,5.75,6.25,6.75,7.25,7.75,8.25,8.75,9.25,9.75
+STEP_SWEEP := --at direction=-1,1 --at idle=0 --at step_delay_us=$(STEP_TIMES) --at until_done=1 --samples 0
+steps: netlists layout
+	$(call run_sweep,$(BUILD)/steps/ff_hot_50,step,signoff/whisar.toml step --corner ff_hot --at step_ohms=50 $(STEP_SWEEP),window_code trial_code)
+	$(call run_sweep,$(BUILD)/steps/tt_10k,step,signoff/whisar.toml step --corner tt --at step_ohms=10000 $(STEP_SWEEP),window_code trial_code)

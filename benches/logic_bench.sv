@@ -162,6 +162,38 @@ module logic_bench;
                            data, $realtime - last_rise, edges));
     end
 
+    // Check the order of the switches
+    // From F1 the top plate and the hold node are held by their charge alone,
+    // and a plate still following vin would carry them with an input step. A
+    // plate with no switch closed floats, and the off switches' leakage then
+    // moves the whole array, so only the break-before-make gaps may leave one.
+    wire top_floats = adc.control.tp_on === 1'b0 && adc.control.tp_on_b === 1'b1;
+    wire input_closed = adc.control.trk !== 1'b0 || adc.control.trk_b !== 1'b1;
+    wire [8:0] plate_driven;
+
+    for (genvar plate = 0; plate <= 8; plate++) begin : gen_plate_check
+        if (plate < 8) begin : gen_with_ref
+            assign plate_driven[plate] = input_closed || adc.control.ref_b[plate] !== 1'b1
+                                         || adc.control.gnd[plate] !== 1'b0;
+        end else begin : gen_terminal
+            assign plate_driven[plate] = input_closed || adc.control.gnd[plate] !== 1'b0;
+        end
+    end
+
+    always @(top_floats or input_closed) if (armed && top_floats && input_closed) begin
+        #(SETTLE);
+        if (top_floats && input_closed)
+            fail($sformatf("trk = %b and trk_b = %b %0.1f ns into a floating top plate, expected the input switches open",
+                           adc.control.trk, adc.control.trk_b, SETTLE));
+    end
+
+    always @(plate_driven) if (armed && plate_driven !== 9'h1ff) begin
+        #(SETTLE);
+        if (plate_driven !== 9'h1ff)
+            fail($sformatf("bottom plates %b driven %0.1f ns after a switch change, expected every plate driven",
+                           plate_driven, SETTLE));
+    end
+
     // Check the spacing of back-to-back dones
     // The next conversion follows at once when start was high at R8, two
     // edges before done, and stays high until the next done.

@@ -6,7 +6,7 @@
 .param vref_ohms=100
 .param vref_step=0.01
 
-* Supply and reference from one source, stepped between F1 and R2
+* Supply and reference from one source, stepped between F1 and the MSB decision
 * vref equals vdd in the application, so one source feeds both, and its step
 * lands at 1.75 us with a 5 ns edge.
 vsupply supply 0 pwl(0 {vdd} 1.75u {vdd} 1.755u {vdd*(1+vref_step)})
@@ -36,21 +36,21 @@ cabove_o21a above_o21a 0 2f
 .ic v(above)={vdd} v(above_b)=0
 
 * Switch gates, as in the offset bench
-vtrk trk_source 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vtrk trk_source 0 pwl(0 {vdd} 1.503u {vdd} 1.504u 0)
 rtrk trk_source trk 200
-vtrk_b trk_b_source 0 pwl(0 0 2u 0 2.001u {vdd})
+vtrk_b trk_b_source 0 pwl(0 0 1.503u 0 1.504u {vdd})
 rtrk_b trk_b_source trk_b 200
 vtp_on tp_on_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 rtp_on tp_on_source tp_on 200
 vtp_on_b tp_on_b_source 0 pwl(0 0 1.5015u 0 1.5025u {vdd})
 rtp_on_b tp_on_b_source tp_on_b 200
-vref_b7 ref_b7_source 0 pwl(0 {vdd} 2.002u {vdd} 2.003u 0)
+vref_b7 ref_b7_source 0 pwl(0 {vdd} 1.505u {vdd} 1.506u 0)
 rref_b7 ref_b7_source ref_b7 200
 vgnd7 gnd7_source 0 0
 rgnd7 gnd7_source gnd7 200
 vref_b6 ref_b6_source 0 {vdd}
 rref_b6 ref_b6_source ref_b6 200
-vgnd6 gnd6_source 0 pwl(0 0 2.002u 0 2.003u {vdd})
+vgnd6 gnd6_source 0 pwl(0 0 1.505u 0 1.506u {vdd})
 rgnd6 gnd6_source gnd6 200
 vstrobe strobe_source 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rstrobe strobe_source cmp_clk 200

@@ -10,9 +10,9 @@
 .param vref_step=0.01
 .param vin_lsb={floor(64.5/(1+vref_step))+0.5}
 
-* Supply and reference from one source, stepped between F1 and R2
-* vref equals vdd in the application. The step lands at 4.25 us, between
-* F1 at 4 us and R2 at 4.5 us, with a 5 ns edge.
+* Supply and reference from one source, stepped between F1 and the MSB decision
+* vref equals vdd in the application. The step lands at 4.25 us, in the MSB
+* trial between F1 at 4 us and the decision at F2, 5 us, with a 5 ns edge.
 vsupply supply 0 pwl(0 {vdd} 4.25u {vdd} 4.255u {vdd*(1+vref_step)})
 rsupply supply vdd 1
 rreference supply vref 100
@@ -53,14 +53,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save done data7 data6 data5 data4 data3 data2 data1 data0 supply input vref
-save xadc.tp_on xadc.trk xadc.xfront.top xadc.xfront.hold
+save xadc.tp_on xadc.cmp_clk xadc.xfront.top xadc.xfront.hold
 tran 1n 12.8u 0 50n
 let tp_on = v(xadc.tp_on)
-let trk = v(xadc.trk)
+let cmp_clk = v(xadc.cmp_clk)
 let top = v(xadc.xfront.top)
 let hold = v(xadc.xfront.hold)
 wrdata reference_code.dat done data7 data6 data5 data4 data3 data2 data1 data0 supply input
-+ vref tp_on trk top hold
++ vref tp_on cmp_clk top hold
 .endc
 
 .end

@@ -1,14 +1,15 @@
 """Type out the tables of doc/crossings.rst from the printouts of the sweeps.
 
-Reads what ``make crossings`` and ``make mismatch`` left in build/crossings
-and build/mismatch (the lines that ``signoff sim`` prints for each run, and
-the values.csv of each mismatch corner) and prints reStructuredText list tables on standard output. A run line without
+Reads what ``make crossings``, ``make mismatch`` and ``make steps`` left in
+build/crossings, build/mismatch and build/steps (the lines that ``signoff
+sim`` prints for each run, and the values.csv of each mismatch corner) and
+prints reStructuredText list tables on standard output. A run line without
 figures, a missing printout or an input without a value stops the script
 with an error.
 
 Usage: python3 doc/crossings_tables.py [--build BUILD] [SECTION ...]
-where SECTION is conversions, comparator, steps, overrange or mismatch (all
-of them when none is named).
+where SECTION is conversions, comparator, steps, overrange, mismatch or
+step_times (all of them when none is named).
 """
 
 import csv
@@ -21,6 +22,8 @@ MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 VREF_SOURCES = [1.0, 100.0]
 DEFAULT_DELAY_US = -0.75
 SAMPLES = 3
+STEP_SWEEPS = [("ff_hot_50", "ff_hot, 50 Ohm"), ("tt_10k", "tt, 10 kOhm")]
+STEP_TIMES = 20
 RUN_LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<where>[^:]*): (?P<figures>.*)$")
 
 
@@ -133,6 +136,46 @@ def steps(build):
                   "Lowest hold node (V)", "Hold over vdd (V)"], rows)
 
 
+def phase(delay_us):
+    """Where a step that many microseconds after R0 lands in the conversion."""
+    if delay_us < 1.5:
+        return "tracking"
+    if delay_us < 2:
+        return "F1 to R2"
+    return f"bit {9 - int(delay_us)} trial"
+
+
+def step_times(build):
+    rows = []
+    for name, label in STEP_SWEEPS:
+        found = runs(build / "steps" / f"{name}.txt", "step")
+        if len(found) != 2 * STEP_TIMES:
+            sys.exit(f"error: {name} has {len(found)} step runs, expected {2 * STEP_TIMES}")
+        found.sort(key=lambda run: (parameter(run[0], "step_delay_us"), parameter(run[0], "direction")))
+        for index, (where, figures) in enumerate(found):
+            delay = parameter(where, "step_delay_us")
+            progress = "none"
+            if "progress_code" in figures:
+                progress = f"{figures['progress_code']} ({int(float(figures['progress_code_error_lsb'])):+d})"
+            rows.append([
+                label if index == 0 else "",
+                f"{delay:g}",
+                phase(delay),
+                "up" if parameter(where, "direction") > 0 else "down",
+                volts(figures["top_min_v"]),
+                volts(figures["top_over_vdd_v"]),
+                volts(figures["hold_min_v"]),
+                volts(figures["hold_over_vdd_v"]),
+                volts(figures["plate_min_v"]),
+                volts(figures["plate_over_vdd_v"]),
+                progress,
+                f"{figures['code']} ({int(float(figures['code_error_lsb'])):+d})",
+            ])
+    return table(["Corner, source", "Step after R0 (us)", "Phase", "Direction",
+                  "Lowest top plate (V)", "Top over vdd (V)", "Lowest hold node (V)", "Hold over vdd (V)",
+                  "Lowest plate (V)", "Plate over vdd (V)", "Code in progress (error)", "Next code (error)"], rows)
+
+
 def overrange(build):
     rows = []
     found = runs(build / "crossings" / "overrange.txt", "overrange")
@@ -185,7 +228,7 @@ def mismatch(build):
 
 
 SECTIONS = {"conversions": conversions, "comparator": comparator, "steps": steps,
-            "overrange": overrange, "mismatch": mismatch}
+            "overrange": overrange, "mismatch": mismatch, "step_times": step_times}
 
 
 def main():

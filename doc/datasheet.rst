@@ -62,9 +62,9 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R0
      - data and done update. The trial switches open, then the reset switches take the top plate and the hold node, then the input switches close and the bottom plates track vin
    * - F1
-     - The top-plate switch opens: the input is sampled
+     - The top-plate switch opens: the input is sampled. The input switches open 1.9 ns later and the MSB trial starts 0.6 ns after that, bit 7 to vref and the rest to ground (tt)
    * - R2
-     - The input switches open, and the MSB trial starts
+     - The comparator's strobe is enabled. No switch moves
    * - F2
      - The comparator decides bit 7
    * - R3 to R9
@@ -72,7 +72,7 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R10
      - data loads the code and done rises. This edge is R0 of the next conversion
 
-The input is tracked for 1.5 µs by the top plate and 2 µs by the bottom plates. A reset asserted within a conversion and a conversion that ends after start fell restart tracking in the same order as R0. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
+The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom plates alike. From the MSB trial on every bottom plate is driven, so an input step after F1 reaches the conversion in progress only through the open input switches' capacitance. A reset asserted within a conversion and a conversion that ends after start fell restart tracking in the same order as R0. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, and fixing what it found added one. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, fixing what it found added one, and a review of those repairs added one more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -484,4 +484,26 @@ Found while fixing the input step and the reference
      - moderate
      - The offset and reference benches set reltol to 1e-5, which decided monotonically in a sweep of 1/16 LSB steps, as 0.2 ns steps did.
      - offset_systematic, reference_shift and comparator_offset.
+     - yes
+
+Review of the step and reference repairs
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 52
+     - An input step between F1 and R2 corrupts the conversion in progress
+     - The top plate floated from F1 while the input switches stayed closed until R2, so the bottom plates carried it with vin. A conversion of 50 mV below vss with a step to 254.5 LSB from 50 Ohm 0.25 us after F1 took the top plate 0.561 V above vdd at tt and read 39 for 0 (0.472 V and 73 at ff_hot). The step down from 10 kOhm took it 0.494 V below vss and read 223 for 255.
+     - serious
+     - The input switches open one delay stage after tp_on_b rises at F1 and the MSB trial starts one stage later, so no plate follows vin or floats after sampling. Letting the plates float until R2 was tried first and left the top plate 21 mV above vdd at ff_hot for a step 20 ns after F1, through the off input switches' leakage.
+     - window_top_floor, window_top_ceiling and window_code at every corner from 50 Ohm and 10 kOhm, trial_code at R5 at tt, the logic bench's switch-order checks, and ``make steps`` over a whole conversion.
      - yes

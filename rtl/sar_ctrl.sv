@@ -25,8 +25,9 @@ module sar_ctrl (
     logic [7:0] result;
     logic [4:0] result_tap [8];
     logic       data_clk;
-    logic       hold_top, hold_late, strobe_late;
-    logic [3:0] strobe_tap, hold_tap;
+    logic       hold_top, hold_late;
+    logic [3:0] hold_tap, trial_tap;
+    logic [2:0] sampled_tap;
     logic       trial_on, trial_off;
 
     // Buffer the clock
@@ -71,8 +72,7 @@ module sar_ctrl (
     assign decides       = {trial[7:1], 1'b0};
 
     // Register each decision and set the next trial
-    // Bit 7 is set at R1 so that at R2 only the strobe delay decides when
-    // the MSB trial closes.
+    // Bit 7 is set at R1, well ahead of the MSB trial that starts after F1.
     always_ff @(posedge clk_buf)
         if (idle_or_first) result <= 8'h80;
         else               result <= opens | (decides & {8{!above}}) | (~decides & result);
@@ -91,9 +91,7 @@ module sar_ctrl (
         else          hold_top <= converting;
 
     // Delay the closing edges
-    sar_ctrl_delay strobe_delay (.in(strobe), .tap(strobe_tap));
     sar_ctrl_delay hold_delay (.in(hold_top), .tap(hold_tap));
-    assign strobe_late = strobe_tap[3];
     assign hold_late = hold_tap[3];
 
     for (genvar index = 0; index < 8; index++) begin : gen_result_delay
@@ -101,14 +99,17 @@ module sar_ctrl (
     end
 
     // Drive the trial switches
-    // The ground gates take one inverter more than the vref gates, so the
-    // MSB's vref path never closes after the ground paths at R2. From R3 on,
-    // a dropped bit opens its vref path at once and closes its ground path one
-    // delay stage later, while a set bit keeps its ground path two stages more
-    // and closes its vref path one stage after that. The dropped plate falls
-    // first and settles with the set plate still held, so the top plate never
-    // rises from a level near vdd and no plate floats while another moves.
-    sky130_fd_sc_hd__and2_2 trial_on_gate (.A(strobe), .B(strobe_late), .X(trial_on));
+    // The trial switches close two delay stages after tp_on_b rises at F1,
+    // which starts the MSB trial, and open at R10. The ground gates take one
+    // inverter more than the vref gates, so the MSB's vref path never closes
+    // after the ground paths at that edge. From R3 on, a dropped bit opens its
+    // vref path at once and closes its ground path one delay stage later,
+    // while a set bit keeps its ground path two stages more and closes its
+    // vref path one stage after that. The dropped plate falls first and
+    // settles with the set plate still held, so the top plate never rises from
+    // a level near vdd and no plate floats while another moves.
+    sar_ctrl_delay #(.STAGES(2)) sampled_delay (.in(tp_on_b), .tap(sampled_tap));
+    sky130_fd_sc_hd__and2_2 trial_on_gate (.A(converting), .B(sampled_tap[2]), .X(trial_on));
     sky130_fd_sc_hd__inv_2 trial_off_gate (.A(trial_on), .Y(trial_off));
     sky130_fd_sc_hd__inv_1 gnd_terminal_driver (.A(trial_off), .Y(gnd[8]));
 
@@ -134,14 +135,19 @@ module sar_ctrl (
     end
 
     // Drive the input and top-plate switches
-    // When tracking restarts, the trial switches open on the falling strobe,
-    // the reset NMOS closes one delay stage later and the input switches two
-    // stages after that, so the plates only move once the top plate and the
-    // hold node are held. An asynchronous reset takes the same path.
-    sky130_fd_sc_hd__nor2_2 trk_driver (.A(strobe), .B(strobe_late), .Y(trk));
-    sky130_fd_sc_hd__or2_2 trk_b_driver (.A(strobe), .B(strobe_late), .X(trk_b));
-    sky130_fd_sc_hd__a21oi_2 tp_on_driver (.A1(converting), .A2(hold_top), .B1(strobe_tap[1]), .Y(tp_on));
+    // At F1 the reset NMOS opens, the reset PMOS three delay stages later, and
+    // the input switches one stage after tp_on_b has risen, one stage before
+    // the trial switches close. No plate floats for longer than that, so an
+    // input step after F1 cannot carry the array with it past a rail. When
+    // tracking restarts, the trial switches open, the reset NMOS closes one
+    // delay stage later and the input switches two stages after that, so the
+    // plates only move once the top plate and the hold node are held. An
+    // asynchronous reset takes the same path.
+    sar_ctrl_delay trial_delay (.in(trial_on), .tap(trial_tap));
+    sky130_fd_sc_hd__a21oi_2 tp_on_driver (.A1(converting), .A2(hold_top), .B1(trial_tap[1]), .Y(tp_on));
     sky130_fd_sc_hd__and2_1 tp_on_b_driver (.A(converting), .B(hold_late), .X(tp_on_b));
+    sky130_fd_sc_hd__nor2_2 trk_driver (.A(sampled_tap[1]), .B(trial_tap[3]), .Y(trk));
+    sky130_fd_sc_hd__or2_2 trk_b_driver (.A(sampled_tap[1]), .B(trial_tap[3]), .X(trk_b));
 
     // Strobe the comparator while clk is low
     sky130_fd_sc_hd__nor2_2 cmp_clk_driver (.A(clk_buf), .B(strobe_n), .Y(cmp_clk));

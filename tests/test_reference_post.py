@@ -20,7 +20,7 @@ def tp_on_wave(time, falls):
     return [0.0 if t >= last or any(fall <= t < fall + 0.3e-6 for fall in earlier) else VDD for t in time]
 
 
-def reference_table(code, vref_step, vin_lsb, step_at=5.25e-6, tp_on_falls=(5.0e-6,), trk_fall=5.5e-6,
+def reference_table(code, vref_step, vin_lsb, step_at=5.25e-6, tp_on_falls=(5.0e-6,), decision=6.0e-6,
                     hold_share=0.44):
     """One conversion that reads code, with the supply stepped at step_at,
     vin_lsb in LSB of the stepped supply, and the hold node following
@@ -31,7 +31,7 @@ def reference_table(code, vref_step, vin_lsb, step_at=5.25e-6, tp_on_falls=(5.0e
     table["vref"] = list(table["supply"])
     table["input"] = [vin_lsb * (1 + vref_step) * VDD / 256] * len(time)
     table["tp_on"] = tp_on_wave(time, tp_on_falls)
-    table["trk"] = edge(time, trk_fall, VDD, 0.0)
+    table["cmp_clk"] = edge(time, decision, 0.0, VDD)
     table["hold"] = edge(time, step_at, VDD / 2, VDD / 2 + hold_share * vref_step * VDD)
     table["top"] = [VDD / 2] * len(time)
     return table
@@ -62,7 +62,7 @@ def test_reference_reads_ratiometric_code(tmp_path, monkeypatch, capsys, vref_st
     assert float(printed["top_follow"]) == pytest.approx(0.0, abs=0.01)
     assert float(printed["f1_us"]) == pytest.approx(5.0, abs=0.01)
     assert float(printed["step_us"]) == pytest.approx(5.25, abs=0.01)
-    assert float(printed["r2_us"]) == pytest.approx(5.5, abs=0.01)
+    assert float(printed["decision_us"]) == pytest.approx(6.0, abs=0.01)
 
 
 @pytest.mark.parametrize("code, error", [(62, "-1"), (64, "1")])
@@ -83,7 +83,7 @@ def test_reference_hold_follow_of_a_fixed_hold_node(tmp_path, monkeypatch, capsy
     assert float(printed["hold_follow"]) == pytest.approx(0.0, abs=0.01)
 
 
-def test_reference_takes_last_sampling_edge_before_r2(tmp_path, monkeypatch, capsys):
+def test_reference_takes_last_sampling_edge_before_the_decision(tmp_path, monkeypatch, capsys):
     table = reference_table(63, 0.01, 63.5, tp_on_falls=(3.0e-6, 5.0e-6))
     status, printed = run_post(tmp_path, monkeypatch, capsys, table)
     print(f"reference: F1 at {printed.get('f1_us')} us after a restart at 3 us")
@@ -91,7 +91,7 @@ def test_reference_takes_last_sampling_edge_before_r2(tmp_path, monkeypatch, cap
     assert float(printed["f1_us"]) == pytest.approx(5.0, abs=0.01)
 
 
-@pytest.mark.parametrize("step_at", [4.5e-6, 6.0e-6])
+@pytest.mark.parametrize("step_at", [4.5e-6, 6.5e-6])
 def test_reference_step_outside_window_fails(tmp_path, monkeypatch, capsys, step_at):
     table = reference_table(63, 0.01, 63.5, step_at=step_at)
     status, printed = run_post(tmp_path, monkeypatch, capsys, table)
@@ -123,7 +123,7 @@ def test_reference_without_step_fails(tmp_path, monkeypatch, capsys):
     assert printed == {}
 
 
-@pytest.mark.parametrize("name", ["supply", "tp_on", "trk", "input", "vref", "hold"])
+@pytest.mark.parametrize("name", ["supply", "tp_on", "cmp_clk", "input", "vref", "hold"])
 def test_reference_without_column_fails(tmp_path, monkeypatch, capsys, name):
     table = reference_table(63, 0.01, 63.5)
     del table[name]

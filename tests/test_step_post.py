@@ -84,6 +84,56 @@ def test_step_code_is_the_new_inputs(tmp_path, monkeypatch, capsys, direction, c
     assert printed["code_error_lsb"] == error
 
 
+@pytest.mark.parametrize("direction, codes, error", [
+    ("1", (0, 254), 0), ("1", (3, 254), 3), ("-1", (255, 1), 0), ("-1", (250, 1), -5),
+])
+def test_step_scores_the_conversion_it_met(tmp_path, monkeypatch, capsys, direction, codes, error):
+    # The step at 0.75 us falls between the first F1 and the first done, so that
+    # conversion holds the old input, 50 mV past a rail, and must read 0 or 255.
+    table = step_table(direction=int(direction), codes=codes, stepped=0.75e-6)
+    status, printed = run_step(tmp_path, monkeypatch, capsys, table, direction=direction)
+    print(f"step: conversion in progress reads {printed['progress_code']}, error {printed['progress_code_error_lsb']}")
+    assert status == 0
+    assert printed["progress_code"] == codes[0]
+    assert printed["progress_code_error_lsb"] == error
+    assert printed["code"] == codes[1]
+    assert printed["step_us"] == pytest.approx(0.751, abs=1e-6)
+
+
+@pytest.mark.parametrize("stepped, first_done_pulse", [(1.5e-6, True), (0.3e-6, True), (0.75e-6, False)])
+def test_step_meets_no_conversion(tmp_path, monkeypatch, capsys, stepped, first_done_pulse):
+    # A step while tracking, a step before the first F1, and a step into a
+    # conversion that never finishes leave no conversion in progress.
+    table = step_table(stepped=stepped, first_done_pulse=first_done_pulse)
+    status, printed = run_step(tmp_path, monkeypatch, capsys, table)
+    print(f"step: a step at {stepped * 1e6:g} us prints {sorted(printed)}")
+    assert status == 0
+    assert "progress_code" not in printed and "progress_code_error_lsb" not in printed
+    assert "code" in printed
+
+
+@pytest.mark.parametrize("first, second", [("b3", "b5"), ("b5", "b3")])
+def test_step_plate_extremes_take_the_worst_plate(tmp_path, monkeypatch, capsys, first, second):
+    # Each plate peaks once high and once low, the first further than the second.
+    plates = {first: [(2.0e-6, 2.02e-6, 1.95), (4.0e-6, 4.02e-6, -0.3)],
+              second: [(2.5e-6, 2.52e-6, 1.88), (4.5e-6, 4.52e-6, -0.2)]}
+    status, printed = run_step(tmp_path, monkeypatch, capsys, step_table(plates=plates))
+    print(f"step: plates {printed['plate_min_v']} V lowest, {printed['plate_over_vdd_v']} V over vdd")
+    assert status == 0
+    assert printed["plate_over_vdd_v"] == pytest.approx(0.15)
+    assert printed["plate_min_v"] == pytest.approx(-0.3)
+
+
+def test_step_plate_extremes_follow_the_rails(tmp_path, monkeypatch, capsys):
+    # bt dips to -0.1 V while vss sits at -0.08 V, so it is 20 mV below vss,
+    # and b0 reaches -0.05 V on a flat vss.
+    plates = {"bt": [(2.0e-6, 2.02e-6, -0.1)], "b0": [(4.0e-6, 4.02e-6, -0.05)]}
+    table = step_table(plates=plates, vss=[(2.0e-6, 2.02e-6, -0.08)])
+    status, printed = run_step(tmp_path, monkeypatch, capsys, table)
+    assert status == 0
+    assert printed["plate_min_v"] == pytest.approx(-0.05)
+
+
 def test_step_short_run_prints_no_code(tmp_path, monkeypatch, capsys):
     status, printed = run_step(tmp_path, monkeypatch, capsys, step_table(end=3.2e-6), until_done="0")
     print(f"step: a run stopped after F1 prints {sorted(printed)}")
@@ -113,7 +163,7 @@ def test_step_garbled_table_fails(tmp_path, monkeypatch, capsys):
     assert printed == {}
 
 
-@pytest.mark.parametrize("name", ["tp_on", "input", "b7", "vss", "done"])
+@pytest.mark.parametrize("name", ["tp_on", "input", "b7", "bt", "vss", "done"])
 def test_step_without_column_fails(tmp_path, monkeypatch, capsys, name):
     table = step_table()
     del table[name]

@@ -36,20 +36,26 @@ def write_table(path, table):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, top=(), hold=(), vss=()):
+def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, top=(), hold=(), vss=(),
+               stepped=1.5e-6, plates=None, first_done_pulse=True):
     """A wrdata-like table of the step bench on a short timeline.
 
     The first conversion's F1 is at 0.5 us and its done at 1 us, the input
-    steps at 1.5 us, the next F1 is at 3 us and its done at 5 us. Over the
-    20 ns before that F1, b7 - top exceeds input - common by error_lsb; before
-    that it exceeds it by 3 LSB (2 LSB at the first F1), and after it lags by 4.
-    top, hold and vss list (start, stop, volts) spans over a flat 0.9 V, 0.9 V
-    and 0 V. vdd dips by 10 mV wherever top or hold is above vdd.
+    steps at stepped (1.5 us), the next F1 is at 3 us and its done at 5 us.
+    Over the 20 ns before that F1, b7 - top exceeds input - common by
+    error_lsb; before that it exceeds it by 3 LSB (2 LSB at the first F1), and
+    after it lags by 4. top, hold and vss list (start, stop, volts) spans over
+    a flat 0.9 V, 0.9 V and 0 V, and plates maps the other bottom plates (b6
+    to bt) to such spans over a flat vdd / 2. vdd dips by 10 mV wherever top or
+    hold is above vdd. first_done_pulse = False leaves out the first done, as
+    a reset within the first conversion would.
     """
     lsb = vdd / 256
     old = vdd / 2 - direction * (vdd / 2 + 0.05)
     new = (128 + direction * 126.5) * vdd / 256
-    first_f1, first_done, stepped, f1, done = 0.5e-6, 1e-6, 1.5e-6, 3e-6, 5e-6
+    first_f1, first_done, f1, done = 0.5e-6, 1e-6, 3e-6, 5e-6
+    plates = plates or {}
+    others = [f"b{bit}" for bit in "6543210t"]
 
     # Sample every 10 ns, and every 0.5 ns near each edge
     points = {round(index * 10e-9, 12) for index in range(int(round(end / 10e-9)) + 1)}
@@ -64,10 +70,10 @@ def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, 
         return base
 
     table = {name: [] for name in ["time", "done", *BITS, "vdd", "vss", "input", "vin", "common",
-                                   "tp_on", "top", "hold", "b7"]}
+                                   "tp_on", "top", "hold", "b7", *others]}
     for t in time:
         conversion = 0 if t < done else 1
-        pulse = first_done <= t < first_done + 1e-6 or done <= t < done + 1e-6
+        pulse = (first_done_pulse and first_done <= t < first_done + 1e-6) or done <= t < done + 1e-6
         source = old if t < stepped else new if t >= stepped + 2e-9 else old + (new - old) * (t - stepped) / 2e-9
         if t < first_f1 - 0.5e-9 or first_done <= t < f1 - 0.5e-9:
             tp_on = vdd
@@ -99,4 +105,6 @@ def step_table(direction=1, codes=(0, 254), error_lsb=0.3, vdd=1.8, end=6.5e-6, 
         table["top"].append(top_volts)
         table["hold"].append(hold_volts)
         table["b7"].append(source - vdd / 2 + top_volts + offset)
+        for name in others:
+            table[name].append(span_value(plates.get(name, ()), t, vdd / 2))
     return table

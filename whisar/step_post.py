@@ -1,5 +1,6 @@
-"""Rail margins, tracking error and code of the step bench."""
+"""Rail margins, tracking error and codes of the step bench."""
 
+import math
 import sys
 
 from whisar.convert_post import BITS
@@ -13,6 +14,8 @@ from whisar.wrdata import column
 # charge injection, which the hold node mirrors and which is no tracking error.
 SAMPLE_LEAD = 2e-9
 
+PLATES = [f"b{bit}" for bit in "76543210t"]
+
 
 def step_levels(vdd, direction):
     """Input source voltage before and after the step, and the new input in LSB."""
@@ -21,6 +24,26 @@ def step_levels(vdd, direction):
     new_lsb = 128 + direction * 126.5
     return vdd / 2 - direction * (vdd / 2 + 0.05), new_lsb * vdd / 256, new_lsb
 
+
+def clamped_code(volts, lsb):
+    """The ideal code of an input that may lie outside the range."""
+    return min(255, max(0, math.floor(volts / lsb)))
+
+
+def progress_done(f1_edges, done_edges, stepped, sampled):
+    """The done of the conversion that the step met, or None.
+
+    That conversion sampled at the last F1 before the step and finishes after
+    the step but before the next F1. A step while tracking or idle meets none,
+    and neither does one whose conversion a reset abandoned.
+    """
+    earlier = [edge for edge in f1_edges if edge < stepped]
+    if not earlier:
+        return None
+    finished = [edge for edge in done_edges if edge > earlier[-1]]
+    if not finished or not stepped < finished[0] < sampled:
+        return None
+    return finished[0]
 
 
 def figures(table, vdd, direction, until_done):
@@ -36,7 +59,8 @@ def figures(table, vdd, direction, until_done):
     if abs(source[-1] - new) > 0.1 * lsb:
         raise MeasureError(f"the input source ends at {source[-1]:.4f} V, not at {new:.4f} V ({new_lsb:g} LSB)")
     stepped = step_time(time, source, old, new)
-    later = [edge for edge in falling_edges(time, column(table, "tp_on"), vdd / 2) if edge > stepped]
+    f1_edges = falling_edges(time, column(table, "tp_on"), vdd / 2)
+    later = [edge for edge in f1_edges if edge > stepped]
     if not later:
         raise MeasureError(f"tp_on never fell after the step at {stepped * 1e6:.3f} us")
     sampled = later[0]
@@ -45,20 +69,31 @@ def figures(table, vdd, direction, until_done):
     when = sampled - SAMPLE_LEAD
     plate = value_at(time, column(table, "b7"), when) - value_at(time, column(table, "top"), when)
     ideal = value_at(time, source, when) - value_at(time, column(table, "common"), when)
-    results = [("tracking_error_lsb", (plate - ideal) / lsb)]
+    results = [("step_us", stepped * 1e6), ("tracking_error_lsb", (plate - ideal) / lsb)]
 
-    # Keep both nodes inside the rails over the whole run
+    # Keep both nodes and every bottom plate inside the rails over the whole run
     supply = column(table, "vdd")
     ground = column(table, "vss")
     for name in ("top", "hold"):
         node = column(table, name)
         results += [(f"{name}_min_v", lowest_over(node, ground)), (f"{name}_over_vdd_v", highest_over(node, supply))]
+    plates = [column(table, name) for name in PLATES]
+    results += [("plate_min_v", min(lowest_over(plate, ground) for plate in plates)),
+                ("plate_over_vdd_v", max(highest_over(plate, supply) for plate in plates))]
+
+    # Decode the conversion that the step met, which sampled the old input
+    done = column(table, "done")
+    bits = [column(table, bit) for bit in BITS]
+    done_edges = rising_edges(time, done, vdd / 2)
+    met = progress_done(f1_edges, done_edges, stepped, sampled)
+    if met is not None:
+        code = decode_code(time, done, bits, vdd, which=1 + done_edges.index(met))
+        results += [("progress_code", code), ("progress_code_error_lsb", code - clamped_code(old, lsb))]
 
     # Decode the conversion of the new input
     if until_done:
-        done = column(table, "done")
-        which = 1 + sum(edge < sampled for edge in rising_edges(time, done, vdd / 2))
-        code = decode_code(time, done, [column(table, bit) for bit in BITS], vdd, which=which)
+        which = 1 + sum(edge < sampled for edge in done_edges)
+        code = decode_code(time, done, bits, vdd, which=which)
         results += [("code", code), ("code_error_lsb", code_error(code, new_lsb))]
     return results
 
