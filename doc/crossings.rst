@@ -14,8 +14,9 @@ Build the netlists and the layout first, then run either sweep from the project'
 
    make crossings
    make mismatch
+   make steps
 
-Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 unless you set it). The sweeps call it one after another, so do not add ``-j`` to make. Results go to one folder for each crossing under ``build/crossings`` and for each corner under ``build/mismatch``.
+Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 unless you set it). The sweeps call it one after another, so do not add ``-j`` to make. Results go to one folder for each crossing under ``build/crossings``, for each corner under ``build/mismatch`` and for each corner and source under ``build/steps``.
 
 .. list-table::
    :header-rows: 1
@@ -34,17 +35,19 @@ Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 un
      - the two over-range runs
    * - ``build/mismatch/CORNER.txt``
      - the 16 inputs at one corner, nominal and sampled
+   * - ``build/steps/ff_hot_50.txt`` and ``tt_10k.txt``
+     - the 40 input steps over a conversion at one corner and source
    * - ``FOLDER/spec/values.csv``
      - every row's value, one line a run or sample
    * - ``FOLDER/spec/BENCH/RUN``
      - each run's deck, log, waveforms and post log
 
-A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured, does not stand in ``signoff/pending`` and is not one that the sweep leaves unmeasured on purpose (step_code, in the step runs that stop after F1). A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` itself exits with 1 whenever model_agreement is not measured, which it is not while the model is not built, and with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
+A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured, does not stand in ``signoff/pending`` and is not one that the sweep leaves unmeasured on purpose (step_code in the step runs that stop after F1, and window_code and trial_code in the step runs that meet no conversion in progress). A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` itself exits with 1 whenever model_agreement is not measured, which it is not while the model is not built, and with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
 
 Crossings
 ---------
 
-Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``signoff/crossings/crossings.toml``, which includes the sign-off configuration and adds two corners. It lives below ``signoff`` because ``make signoff`` runs every configuration in ``signoff`` whole.
+The crossings and the mismatch sweep below ran before the MSB trial was moved to start just after F1 (commit d0e0642), on the circuit of the commits named above each table, and were not run again. Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``signoff/crossings/crossings.toml``, which includes the sign-off configuration and adds two corners. It lives below ``signoff`` because ``make signoff`` runs every configuration in ``signoff`` whole.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +438,1075 @@ Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/ov
 
 
 The codes are right on both sides, the next conversion is unaffected, and the top plate stays inside the rails. An earlier run of this bench, with bit 7's PMOS at 38 um, took the top plate 28 mV above vdd below the range, a miss that ``doc/failures.rst`` records with its fix.
+
+Steps over a conversion
+-----------------------
+
+``make steps`` holds start high and steps the input by nearly the full range, up from 50 mV below vss to 254.5 LSB and down from 50 mV above vref to 1.5 LSB, at 20 points of the second conversion, 0.25 us after R0 and every 0.5 us from there, so that each half clock gets one step and none lands on a clock edge. It runs from 50 Ohm at ff_hot, where the switches leak most and the edges are fastest, and from 10 kOhm at tt. Each run goes on to the done of the conversion that samples the new input. The rails are the extremes over the whole run against the local vss and vdd, the code in progress is that of the conversion that the step met, which sampled the old input and must read 0 or 255 ("none" where the step came while tracking), and the next code must be that of the new input.
+
+Made by ``make steps`` on 2026-12-25 at commit d0e0642 (``build/steps/ff_hot_50.txt`` and ``build/steps/tt_10k.txt``), in 40.2 minutes and 261 CPU minutes with ``SWEEP_JOBS=7`` on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, source
+     - Step after R0 (us)
+     - Phase
+     - Direction
+     - Lowest top plate (V)
+     - Top over vdd (V)
+     - Lowest hold node (V)
+     - Hold over vdd (V)
+     - Lowest plate (V)
+     - Plate over vdd (V)
+     - Code in progress (error)
+     - Tracking error before the next F1 (LSB)
+     - Next code (error)
+   * - ff_hot, 50 Ohm
+     - 0.25
+     - tracking
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - none
+     - +0.000
+     - 1 (+0)
+   * -
+     - 0.25
+     - tracking
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.766
+     - -0.396
+     - 0.113
+     - none
+     - -0.000
+     - 254 (+0)
+   * -
+     - 0.75
+     - tracking
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - none
+     - +0.000
+     - 1 (+0)
+   * -
+     - 0.75
+     - tracking
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.766
+     - -0.396
+     - 0.113
+     - none
+     - -0.000
+     - 254 (+0)
+   * -
+     - 1.25
+     - tracking
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - none
+     - +0.000
+     - 1 (+0)
+   * -
+     - 1.25
+     - tracking
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.766
+     - -0.396
+     - 0.113
+     - none
+     - -0.000
+     - 254 (+0)
+   * -
+     - 1.75
+     - F1 to R2
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 1.75
+     - F1 to R2
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 2.25
+     - bit 7 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 2.25
+     - bit 7 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 2.75
+     - bit 7 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 2.75
+     - bit 7 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 3.25
+     - bit 6 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 3.25
+     - bit 6 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 3.75
+     - bit 6 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 3.75
+     - bit 6 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 4.25
+     - bit 5 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 4.25
+     - bit 5 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 4.75
+     - bit 5 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 4.75
+     - bit 5 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 5.25
+     - bit 4 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 5.25
+     - bit 4 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 5.75
+     - bit 4 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 5.75
+     - bit 4 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 6.25
+     - bit 3 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 6.25
+     - bit 3 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 6.75
+     - bit 3 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 6.75
+     - bit 3 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 7.25
+     - bit 2 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 7.25
+     - bit 2 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 7.75
+     - bit 2 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 7.75
+     - bit 2 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 8.25
+     - bit 1 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 8.25
+     - bit 1 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 8.75
+     - bit 1 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 8.75
+     - bit 1 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 9.25
+     - bit 0 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 9.25
+     - bit 0 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 9.75
+     - bit 0 trial
+     - down
+     - 0.097
+     - -0.127
+     - 0.751
+     - -0.983
+     - -0.397
+     - 0.113
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 9.75
+     - bit 0 trial
+     - up
+     - 0.150
+     - -0.074
+     - 0.978
+     - -0.769
+     - -0.396
+     - 0.113
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * - tt, 10 kOhm
+     - 0.25
+     - tracking
+     - down
+     - 0.077
+     - -0.110
+     - 0.818
+     - -0.896
+     - -0.388
+     - 0.097
+     - none
+     - +0.000
+     - 1 (+0)
+   * -
+     - 0.25
+     - tracking
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.822
+     - -0.386
+     - 0.097
+     - none
+     - -0.000
+     - 254 (+0)
+   * -
+     - 0.75
+     - tracking
+     - down
+     - 0.077
+     - -0.110
+     - 0.818
+     - -0.896
+     - -0.387
+     - 0.097
+     - none
+     - +0.047
+     - 1 (+0)
+   * -
+     - 0.75
+     - tracking
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.822
+     - -0.386
+     - 0.097
+     - none
+     - -0.066
+     - 254 (+0)
+   * -
+     - 1.25
+     - tracking
+     - down
+     - 0.077
+     - -0.200
+     - 0.818
+     - -0.896
+     - -0.390
+     - 0.097
+     - none
+     - +15.062
+     - 15 (+14)
+   * -
+     - 1.25
+     - tracking
+     - up
+     - 0.231
+     - -0.058
+     - 0.892
+     - -0.822
+     - -0.386
+     - 0.097
+     - none
+     - -16.885
+     - 239 (-15)
+   * -
+     - 1.75
+     - F1 to R2
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 1.75
+     - F1 to R2
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 2.25
+     - bit 7 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 2.25
+     - bit 7 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 2.75
+     - bit 7 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 2.75
+     - bit 7 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 3.25
+     - bit 6 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 3.25
+     - bit 6 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 3.75
+     - bit 6 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 3.75
+     - bit 6 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 4.25
+     - bit 5 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 4.25
+     - bit 5 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 4.75
+     - bit 5 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 4.75
+     - bit 5 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 5.25
+     - bit 4 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 5.25
+     - bit 4 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 5.75
+     - bit 4 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 5.75
+     - bit 4 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 6.25
+     - bit 3 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 6.25
+     - bit 3 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 6.75
+     - bit 3 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 6.75
+     - bit 3 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 7.25
+     - bit 2 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 7.25
+     - bit 2 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 7.75
+     - bit 2 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 7.75
+     - bit 2 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 8.25
+     - bit 1 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 8.25
+     - bit 1 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 8.75
+     - bit 1 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 8.75
+     - bit 1 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 9.25
+     - bit 0 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 9.25
+     - bit 0 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+   * -
+     - 9.75
+     - bit 0 trial
+     - down
+     - 0.077
+     - -0.110
+     - 0.817
+     - -0.896
+     - -0.388
+     - 0.097
+     - 255 (+0)
+     - +0.000
+     - 1 (+0)
+   * -
+     - 9.75
+     - bit 0 trial
+     - up
+     - 0.130
+     - -0.058
+     - 0.892
+     - -0.821
+     - -0.386
+     - 0.097
+     - 0 (+0)
+     - -0.000
+     - 254 (+0)
+
+
+Every step after F1 leaves the conversion in progress at its right code, from either source and in every phase, and the top plate, the hold node and the bottom plates keep the same extremes whether the step comes in the MSB trial or in bit 0's. Those extremes come from the MSB trials of the conversions before and after the step, whose inputs lie at the ends of the range, and from the plates' switching edges (``doc/failures.rst``).
+
+The sweep has three misses, all from 10 kOhm at tt with the step while tracking, later than the datasheet's latest step of 0.2 us after done. The upward step 0.75 us after done leaves a tracking error of -0.066 LSB at F1, outside the ±0.05 LSB of step_tracking, and the downward one +0.047 LSB, and both codes are right. The steps 1.25 us after done, 0.25 us before F1, leave +15.1 LSB and -16.9 LSB, and their next codes read 14 and 15 LSB off. The input path cannot settle a full-scale step from 10 kOhm in that time, so these are the stated limit on when to step, not a fault of the circuit. From 50 Ohm at ff_hot every step settles within 0.0004 LSB.
 
 Mismatch sweep
 --------------

@@ -169,11 +169,13 @@ def step_times(build):
                 volts(figures["plate_min_v"]),
                 volts(figures["plate_over_vdd_v"]),
                 progress,
+                f"{float(figures['tracking_error_lsb']):+.3f}",
                 f"{figures['code']} ({int(float(figures['code_error_lsb'])):+d})",
             ])
     return table(["Corner, source", "Step after R0 (us)", "Phase", "Direction",
                   "Lowest top plate (V)", "Top over vdd (V)", "Lowest hold node (V)", "Hold over vdd (V)",
-                  "Lowest plate (V)", "Plate over vdd (V)", "Code in progress (error)", "Next code (error)"], rows)
+                  "Lowest plate (V)", "Plate over vdd (V)", "Code in progress (error)",
+                  "Tracking error before the next F1 (LSB)", "Next code (error)"], rows)
 
 
 def overrange(build):

@@ -1,6 +1,6 @@
 # whisar
 
-whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housekeeping inputs such as a battery or a supply. It samples the input on the bottom plates of a binary array of 256 MIM units while the top plate is held at vcm, then finds the code in eight bit trials, one a clock. A StrongARM comparator compares the top plate with a hold capacitor that matches it, in capacitance and in the switch paths behind its plates, so kickback and charge injection are common mode. The hold capacitor's reference half returns to a copy of vref sampled with it, so a reference that moves during a conversion gives the ratiometric code. The reset switches of the top plate and the hold node each pair an LVT NMOS with a PMOS, and a 3.6 kΩ on-chip resistor feeds the input switches, so an input that steps by the full range while the macro tracks keeps both nodes inside the rails. The control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. It converts at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and is designed to draw under 10 µW.
+whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housekeeping inputs such as a battery or a supply. It samples the input on the bottom plates of a binary array of 256 MIM units while the top plate is held at vcm, then finds the code in eight bit trials, one a clock. A StrongARM comparator compares the top plate with a hold capacitor that matches it, in capacitance and in the switch paths behind its plates, so kickback and charge injection are common mode. The hold capacitor's reference half returns to a copy of vref sampled with it, so a reference that moves during a conversion gives the ratiometric code. The reset switches of the top plate and the hold node each pair an LVT NMOS with a PMOS, and a 3.6 kΩ on-chip resistor feeds the input switches, so an input that steps by the full range while the macro tracks keeps both nodes inside the rails. The MSB trial starts a few nanoseconds after sampling, so no bottom plate follows the input or floats once it is sampled, and a step at any later point leaves the conversion in progress alone. The control logic is SystemVerilog synthesised to sky130_fd_sc_hd and simulated as the kit's own cells. It converts at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and is designed to draw under 10 µW.
 
 ```
  vin ─[10 kΩ]─┐     vref ─[100 Ω]─┐
@@ -60,7 +60,7 @@ The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units
 
 The planted faults comparator_pair (caught by comparator_offset at 5.13 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.03 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures) and fault_layout_bit_line (caught by LVS of cap_array) ran in the same CI run and were caught. `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.41 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.11 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
 
-The crossings of the specification's ranges and the mismatch sweep run outside CI, as `make crossings` and `make mismatch`, and `doc/crossings.rst` records them. `make crossings` ran on commit 7d61247, with the present circuit and the benches before they were shortened by a microsecond, and took 22.4 minutes and 67 CPU minutes on 8 cores. `make mismatch` ran on the circuit of commit 56d156d and was not run again.
+The crossings of the specification's ranges, the mismatch sweep and a sweep of input steps over a whole conversion run outside CI, as `make crossings`, `make mismatch` and `make steps`, and `doc/crossings.rst` records them. `make steps` ran on commit d0e0642 and took 40.2 minutes and 261 CPU minutes on 8 cores. Every step after F1 left the conversion in progress at its right code, and the misses are steps from 10 kΩ later than the datasheet's latest step time. `make crossings` ran on commit 7d61247, before the MSB trial was moved to start just after F1, with the benches before they were shortened by a microsecond, and took 22.4 minutes and 67 CPU minutes on 8 cores. `make mismatch` ran on the circuit of commit 56d156d. Neither was run again on the present circuit.
 
 ### Run time
 
@@ -126,11 +126,12 @@ Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vr
 | flow | a command: sar_ctrl through the stock OpenROAD flow on sky130hd, timed at two slow and two fast Liberty views with a 5% derate | route_violations and the setup and hold slack at each corner |
 | power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
 | offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial, with vref from vref_ohms (100 Ω unless a row sets 1 Ω) and the comparator loaded by sar_ctrl's kit-cell inputs | offset_lsb, repeat_delta_uv |
-| step | two conversions, or an idle time and a conversion, with an input step of nearly full scale from step_ohms between them or while idle (direction, idle, step_delay_us after done), and restart = 1 or 2 for a reset or a falling start in mid-conversion | the top plate's and hold node's extremes over the whole run, tracking_error_lsb just before the F1 after the step, and the code after it |
+| step | conversions with start held high, or an idle time and a conversion, with an input step of nearly full scale from step_ohms at any point (direction, idle, step_delay_us after the first done), and restart = 1 or 2 for a reset or a falling start in mid-conversion | the extremes of the top plate, the hold node and every bottom plate against the rails over the whole run, tracking_error_lsb just before the F1 after the step, the code of the conversion that the step met (progress_code) and, with until_done = 1, the code of the new input |
 | reference | the offset bench's bisection with vdd and vref on one source, once with the source stepped by vref_step after F1 and once without | flip_shift_lsb, ratiometric_shift_lsb, shift_error_lsb, hold_follow |
-| reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step between F1 and R2, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
+| reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step 0.25 µs after F1, in the MSB trial before its decision, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
 | noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
 | cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
 | overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
+| reset_leakage | the top plate's off reset switch with the plate held at each bit trial's level, for the error budget (signoff/crossings/crossings.toml only) | the current at each level in nA, leak_vcm_na and unsettled_na |
 
 The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the solver's steps at 0.25 ns or less for 6 ns after every clock edge. Without it, the solver flips the kit cells' latches through a clock edge, as `doc/failures.rst` describes.
