@@ -77,7 +77,7 @@ The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit 49616ef on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -135,7 +135,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Model
    * - Power, vdd and vref
      - Ramp of conversions at 100 kS/s
-     - 2.75 µW (vdd 1.23, vref 1.52)
+     - 2.76 µW (vdd 1.24, vref 1.52)
      -
      -
      - at most 10 µW, stretch 6 µW
@@ -192,7 +192,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 
 The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.07 ns at tt), then divided by α and the LSB.
 
-The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 41.7 ns of setup slack and 0.44 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 47.1 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 64 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 38.3 ns of setup slack and 0.27 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 46.0 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 66 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
 
 Input steps and reference moves
 -------------------------------
@@ -200,6 +200,8 @@ Input steps and reference moves
 The input may step by the full range at any time, for example when a multiplexer changes channel while the macro idles with start low, or between conversions. While the macro tracks, the bottom plates follow vin and drive the top plate through the array, and the reset switches must carry the array's charge to vcm. Each reset switch is an LVT NMOS with a standard-threshold PMOS beside it, whose drive grows as the plate rises above vcm, and the 3.6 kΩ on-chip input resistor keeps the plates from moving faster than the reset switches can follow. The step rows hold the top plate and the hold node inside the rails over the whole run, R0 included, for a step of nearly full scale from 50 Ω, up from 50 mV below vss and down from 50 mV above vref, at R0 and while the macro idles, at every corner.
 
 An input that steps after done rises is tracked for less time before F1. From a 10 kΩ source at ss_cold, a step of nearly full scale up to 0.2 µs after done still settles within 0.05 LSB before F1 (step_latest). Step the input no later than that, or before done rises.
+
+An input that steps after F1 meets a conversion in progress, which must keep the input that it sampled. The MSB trial starts 2.5 ns after F1 at tt, so from then on every bottom plate is held by its trial switch, and the step reaches the top plate only through the open input switches' capacitance. The window rows step the input by nearly the full range 0.25 µs after F1, up and down, from 50 Ω and from 10 kΩ, at every corner, and trial_code steps it at R5 at tt. In each run the conversion in progress reads the code of its input, 50 mV past a rail, and the step moved the top plate by 0.6 mV at most (ff_hot, read in the runs' ``step.dat``). ``make steps`` moves the step over a whole conversion, and ``doc/crossings.rst`` records it.
 
 The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists: the capacitor array drawn and extracted, the other blocks schematics and kit cells with estimated wire loads.
 
@@ -214,9 +216,9 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - Limit
    * - Highest top plate above vdd
      - Step from 50 Ω, at R0 and while idle, up and down
-     - -0.057 V
-     - -0.050 V
-     - -0.075 V
+     - -0.058 V
+     - -0.052 V
+     - -0.074 V
      - at most 0 V
    * - Lowest top plate
      - Same steps
@@ -231,7 +233,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - 0.751 V, -0.763 V
      - at least 0 V, at most 0 V
    * - Tracking error before F1
-     - Step from 10 kΩ, at R0 and while idle, up and down
+     - Step from 10 kΩ at R0, up and down
      - -0.0002 to +0.00003 LSB
      - -0.008 to +0.001 LSB
      -
@@ -254,25 +256,53 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - -0.014 to +0.001 LSB
      - -0.030 to +0.014 LSB
      - ±0.2 LSB
+   * - Highest top plate above vdd
+     - Step from 50 Ω and 10 kΩ 0.25 µs after F1, up and down
+     - -0.058 V
+     - -0.052 V
+     - -0.074 V
+     - at most 0 V
+   * - Lowest top plate
+     - Same steps
+     - 0.077 V
+     - 0.059 V
+     - 0.097 V
+     - at least 0 V
+   * - Hold node, lowest and highest above vdd
+     - Same steps
+     - 0.707 V, -0.743 V
+     - 0.664 V, -0.769 V
+     - 0.751 V, -0.769 V
+     -
+   * - Code error of the conversion in progress
+     - Same steps, and from 50 Ω at R5 at tt
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
    * - Code error against the ratiometric code
-     - ±1% between F1 and R2, 63.5 and 65.5 LSB of the stepped vref
+     - ±1% 0.25 µs after F1, in the MSB trial, 63.5 and 65.5 LSB of the stepped vref
      - 0 LSB
      -
      -
      - 0 LSB
 
-The rails in the table are those of the whole run. Their extremes come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``). The bottom plates were read in copies of the CI run's twelve step decks from 50 Ω, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
+The rails in the table are those of the whole run. Their extremes come at the MSB trials of the conversions whose inputs lie 50 mV outside the range and of those at the other end of the range, not at the step. From a step at R0 or while idle to the F1 after it, the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``). No row bounds the hold node under a step after F1, because it has no path from the input, and the earlier switch timing that failed the window rows left it at least 0.74 V inside both rails too. The bottom plates were read in copies of the CI run's twelve step decks from 50 Ω, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
 
-A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on commit afb6027, read in each run's ``step.dat``). These two runs are not in CI.
+A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on the circuit of commit d0e0642, read in each run's ``step.dat``). The conversion that start's fall let finish read 0, the code of its input. These two runs are not in CI.
 
 .. figure:: step.png
 
    An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run above (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
 
+.. figure:: window.png
+
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω 0.25 µs after F1, on transistors at ff_hot, from the CI run above (``doc/plot_step.py`` with ``--after 1.5``). The conversion in progress holds its MSB trial with the top plate at 1.88 V, which the step leaves where it is. At R3, 1.25 µs after the step, it drops bit 7, as its input 50 mV below vss requires, and it reads 0.
+
 Error budget
 ------------
 
-The table sets each error source, computed from the design's own figures, against the measured DNL, INL and SNDR. Each column takes its capacitances, α, comparator offset and noise from the block simulations of the ten model runs at that corner in the CI run above, and the largest or lowest measured figure over the same runs.
+The table sets each error source, computed from the design's own figures, against the measured DNL, INL and SNDR. Each column takes its capacitances, α, comparator offset and noise from the block simulations of the ten model runs at that corner in the CI run above, and the largest or lowest measured figure over the same runs. The reset leakage rows come from a bench that CI does not run, named under the table and run on commit 4d55404: the top plate's off reset switch, held at each bit trial's level of an input at one end of the range, leaks most at ff_hot with the top plate near vdd in the MSB trial, which now lasts 1.5 µs.
 
 .. include:: error_budget.rst
 
@@ -314,4 +344,4 @@ Integrating whisar
 
 Only the capacitor array is drawn. The switches, the comparator and the logic are schematics and kit cells with estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
 
-Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255, and the conversion after it reads right (``make crossings``, recorded in ``doc/crossings.rst``). The plots need matplotlib, which only the scripts in ``doc/`` import.
+Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255 (the window rows), and the conversion after it reads right (``make crossings`` on the earlier switch timing, recorded in ``doc/crossings.rst``). You may switch the input at any point of a conversion. A step after F1 leaves the conversion in progress alone, and the next conversion reads the new input if the step comes no later than 0.2 µs after done from 10 kΩ. The plots need matplotlib, which only the scripts in ``doc/`` import.

@@ -37,12 +37,12 @@
      - 0.055
    * - Comparator offset, mean over the samples (LSB)
      - -0.083
-     - -0.109
-     - +0.004
+     - -0.110
+     - +0.006
    * - Comparator offset sigma over the samples (LSB)
      - 0.357
      - 0.365
-     - 0.344
+     - 0.343
    * - Reset leakage over the trials, input near vss (LSB)
      - 0.0000
      - 0.0000

@@ -153,10 +153,10 @@ Fix: every converter bench releases rst_n at 0.25 us instead of 1.25 us, still a
 Input step after sampling carried the top plate past a rail
 -----------------------------------------------------------
 
-With start held high, a conversion of 50 mV below vss followed by an input step to 254.5 LSB from 50 Ohm 0.25 us after F1 took the top plate 0.561 V above vdd at tt and 0.472 V at ff_hot, and the conversion in progress read 39 and 73 where 0 is right. The step down from 50 mV above vref took it 0.543 V below vss at tt and 0.517 V at ff_hot, reading 215 and 196 for 255, and the same step from 10 kOhm at tt took it 0.494 V below vss and read 223. The hold node stayed at least 0.74 V inside both rails in every case (the step bench with ``--at step_delay_us=1.75 --at until_done=0``, on a copy of the project with the earlier sar_ctrl, at tt and ff_hot).
+With start held high, a conversion of 50 mV below vss followed by an input step to 254.5 LSB from 50 Ohm 0.25 us after F1 took the top plate 0.561 V above vdd at tt and 0.472 V at ff_hot, and the conversion in progress read 39 and 73 where 0 is right. The step down from 50 mV above vref took it 0.543 V below vss at tt and 0.517 V at ff_hot, reading 215 and 196 for 255, and the same step from 10 kOhm at tt took it 0.494 V below vss and read 223. The hold node stayed at least 0.74 V inside both rails in every case (the step bench with ``--at step_delay_us=1.75 --at until_done=0`` at tt and ff_hot, on a copy of the project with the benches of commit d0e0642 and the sar_ctrl of commit ae5cae3).
 
 Cause: the top plate and the hold node were released at F1, but the input switches stayed closed until R2, so for half a clock the bottom plates followed vin through the input resistor and carried the floating top plate with them. Beyond a rail the reset devices and their junctions took charge from it.
 
-Fix, first step: the input switches opened one delay stage after tp_on_b rose at F1, and the bottom plates floated until the MSB trial at R2. The window steps then kept the top plate inside the rails at tt, ss_cold and ff_hot, with the code in progress right. The floating plates did not hold still, though. With vin near vdd, the LVT PMOS of each off input switch leaks, 0.86 uA for bit 7's 4 um device at ff_hot (a deck of that bp_switch alone with its plate at -66 mV, not kept), and the floating array is held only by its parasitics. After a step 0.25 us after F1 at ff_hot the plates rose by 0.5 V to 1.6 V and carried the top plate from 0.98 V to 1.52 V by R2, and a step 20 ns after F1 took the top plate 21 mV above vdd, although the code was still right.
+Fix, first step: the input switches opened one delay stage after tp_on_b rose at F1, and the bottom plates floated until the MSB trial at R2 (a working copy of sar_ctrl, not kept). The window steps then kept the top plate inside the rails at tt, ss_cold and ff_hot, with the code in progress right. The floating plates did not hold still, though. With vin near vdd, the LVT PMOS of each off input switch leaks, 0.86 uA for bit 7's 4 um device at ff_hot (a deck of that bp_switch alone with its plate at -66 mV, not kept), and the floating array is held only by its parasitics. After a step 0.25 us after F1 at ff_hot the plates rose by 0.5 V to 1.6 V and carried the top plate from 0.98 V to 1.52 V by R2, and a step 20 ns after F1 took the top plate 21 mV above vdd, although the code was still right.
 
-Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt and 0.074 V and 0.097 V at ff_hot, over the whole run, and the step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, with the code in progress right in every run. Those extremes come from the over-range conversion before the step and from the next conversion's MSB trial. The restart order at R0, on a reset and after start falls is unchanged. The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
+Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (a hand-run copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.

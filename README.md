@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes its capacitances, comparator offset and noise from block simulations at the same corner and mismatch sample, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 49616ef on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes its capacitances, comparator offset and noise from block simulations at the same corner and mismatch sample, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -35,27 +35,30 @@ The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units
 | top_plate_floor | at least 0 V, on the 48 convert runs | 0.111 V (ss_cold, 254.5 LSB) | extracted array, other blocks schematic |
 | top_plate_ceiling | at most 0 V above vdd, on the 48 convert runs | -0.104 V (ss_cold, 1.5 LSB) | extracted array, other blocks schematic |
 | codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 to +1 LSB (+1 in sample 3, where the model reads the same code) | extracted array, other blocks schematic |
-| power_typical | at most 10 µW at tt | 2.75 µW: vdd 1.23 µW, vref 1.52 µW (vcm -0.21 µW apart) | extracted array, other blocks schematic |
-| power_stretch (stretch) | at most 6 µW at tt | 2.75 µW | extracted array, other blocks schematic |
+| power_typical | at most 10 µW at tt | 2.76 µW: vdd 1.24 µW, vref 1.52 µW (vcm -0.21 µW apart) | extracted array, other blocks schematic |
+| power_stretch (stretch) | at most 6 µW at tt | 2.76 µW | extracted array, other blocks schematic |
 | comparator_offset | sigma at most 1 LSB, 30 samples at 1.62 V | 0.45 LSB (tt) | front end with the extracted array, other blocks schematic |
 | comparator_noise | at most 0.25 LSB rms, an estimate from .noise | 0.053 LSB rms (ff_hot), 0.027 at the least | front end with the extracted array, other blocks schematic |
 | offset_systematic | ±0.2 LSB without mismatch, vref from 1 Ω and from 100 Ω | -0.070 LSB (ss_cold, vref from 100 Ω) to +0.055 LSB (ff_hot, vref from 1 Ω) | front end with the extracted array, other blocks schematic |
 | offset_repeat | at most 1 µV | 0 µV in every sample | front end with the extracted array, other blocks schematic |
 | reference_shift | ±0.2 LSB against the ratiometric shift, vdd and vref stepped ±1% after F1, vref from 1 Ω and 100 Ω | -0.030 LSB (ff_hot, +1%, vref from 100 Ω) to +0.014 LSB | front end with the extracted array, other blocks schematic |
-| reference_code | the ratiometric code, ±1% between F1 and R2, at tt | the ratiometric code at both steps (63 and 65) | extracted array, other blocks schematic |
-| step_top_floor, step_top_ceiling | the top plate inside the rails, a near full-scale input step from 50 Ω at R0 and while idle, every corner | 0.059 V above vss (ss_cold, step down at R0) and 0.050 V under vdd (ss_cold, step up at R0), both at the MSB trial of the over-range conversion before the step; after the step at least 0.545 V and 0.255 V | extracted array, other blocks schematic |
+| reference_code | the ratiometric code, ±1% 0.25 µs after F1, in the MSB trial, at tt | the ratiometric code at both steps (63 and 65) | extracted array, other blocks schematic |
+| step_top_floor, step_top_ceiling | the top plate inside the rails, a near full-scale input step from 50 Ω at R0 and while idle, every corner | 0.059 V above vss (ss_cold, step down at R0) and 0.052 V under vdd (ss_cold, step up at R0), both at the MSB trial of the over-range conversion before the step; from the step to F1 at least 0.545 V and 0.255 V | extracted array, other blocks schematic |
 | step_hold_floor, step_hold_ceiling | the hold node inside the rails, the same steps | 0.664 V above vss (ss_cold) and 0.743 V under vdd (tt) | extracted array, other blocks schematic |
 | step_tracking | ±0.05 LSB just before F1, a step at R0 from 10 kΩ, tt and ss_cold | -0.0078 LSB (ss_cold, step up) | extracted array, other blocks schematic |
 | step_code | ±1 LSB, the conversion after that step | 0 LSB in all 4 runs | extracted array, other blocks schematic |
 | step_latest | ±0.05 LSB, the step 0.2 µs after done from 10 kΩ at ss_cold | -0.035 LSB | extracted array, other blocks schematic |
-| model_dnl | at most 0.5 LSB, 10 samples at each corner | 0.187 LSB (ff_hot, sample 6) | model |
+| window_top_floor, window_top_ceiling | the top plate inside the rails, a near full-scale input step 0.25 µs after F1 from 50 Ω and 10 kΩ, every corner | 0.059 V above vss (ss_cold, step down) and 0.052 V under vdd (ss_cold, step up), at the MSB trials of the over-range conversion in progress and of the next; the step itself moved the top plate by 0.6 mV at most | extracted array, other blocks schematic |
+| window_code | the code of the conversion in progress exactly, the same steps | 0 LSB in all 12 runs (0 below the range, 255 above it) | extracted array, other blocks schematic |
+| trial_code | the code of the conversion in progress exactly, the step from 50 Ω at R5, tt | 0 LSB in both runs | extracted array, other blocks schematic |
+| model_dnl | at most 0.5 LSB, 10 samples at each corner | 0.187 LSB (ff_hot, sample 1) | model |
 | model_inl | at most 0.75 LSB, 10 samples at each corner | 0.191 LSB (ff_hot, sample 1) | model |
 | model_sndr | at least 46.9 dB, 10 samples at each corner | 49.39 dB (tt, sample 10) | model |
 | logic_bench | no failure | 0 failures | RTL and model in Icarus |
 | logic_reset | no unknown output | 0 | RTL and model in Icarus |
 | flow_routing | no violation | 0 | stock OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | at least 0 ns, 5% derate | 41.65 ns, 0.44 ns | stock OpenROAD flow |
-| flow_setup_fast, flow_hold_fast | at least 0 ns, 5% derate | 47.11 ns, 0.12 ns | stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns, 5% derate | 38.31 ns, 0.27 ns | stock OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns, 5% derate | 45.97 ns, 0.12 ns | stock OpenROAD flow |
 | bit_weights (cap_array.toml) | at most 0.25 LSB, 30 samples at each corner | 0.059 LSB (ff_hot, sample 23) | extracted array alone |
 
 The planted faults comparator_pair (caught by comparator_offset at 5.13 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.03 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures) and fault_layout_bit_line (caught by LVS of cap_array) ran in the same CI run and were caught. `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.41 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.11 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
@@ -64,22 +67,22 @@ The crossings of the specification's ranges, the mismatch sweep and a sweep of i
 
 ### Run time
 
-One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 57 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 49616ef, alone on the machine on 2026-12-25, took 56.2 s user and 1.1 s system, 47 s of it for the conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in the 1,464 transistors of sar_ctrl's kit cells takes most of the time.
+One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 4d55404, alone on the machine on 2026-12-25, took 94.7 s user and 1.4 s system. The same command on the circuit before the MSB trial moved to F1 (the sar_ctrl of commit ae5cae3), run right after it, took 82.8 s user, and on the day's earlier machine the circuit of commit 49616ef took 56.2 s, so this machine ran about 1.45 times slower than then and the new switch timing costs about 14% more solver time a conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time.
 
-The CI run of commit 49616ef took 1079 s of wall time (18.0 minutes) and 113 CPU minutes (6693 s user and 118 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. This machine's speed varied during the session. The clean CI run of commit afb6027, whose benches and circuit are the same but for the noise deck's 5 ps steps, took 1841 s and 203 CPU minutes two hours earlier, when a convert run took 150 s on average against 71 s in the later run, and the run of commit 23271dc, before the benches were shortened, took 2169 s and 233 CPU minutes. A last clean run, of commit 5a4760b, whose changes since 49616ef are the documents, the plots, names in a test helper and the step plot's default folder, ended the same way in 1103 s and 117 CPU minutes (6915 s user and 120 s system). The run of commit e81ad1f, the final tree but for this sentence, whose further changes are the datasheet's words on the step runs, ended the same way in 1201 s and 129 CPU minutes (7609 s user and 124 s system). From the times of each run folder's files in the run of 49616ef:
+The CI run of commit 4d55404 took 1741 s of wall time (29.0 minutes) and 194 CPU minutes (11470 s user and 171 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. Both sit just inside the budget of 30 minutes and 200 CPU minutes. From the times of each run folder's files in that run:
 
 | Configuration | Work | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|---|
-| whisar.toml | convert: conversion, block decks and model | 54 | 71 s mean, 82 s at most | 64 |
-| whisar.toml | step: input steps from 50 Ω and 10 kΩ | 17 | 61 s mean, 112 s at most | 17 |
-| whisar.toml | model: block decks, ramp and sine | 30 | 19 s | 9 |
-| whisar.toml | power | 1 | 120 s | 2 |
-| whisar.toml | reference_code, reference, offset, noise, flow, logic | 55 | 1 s to 63 s | 8 |
-| whisar.toml | planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 287 s in all | about 12 |
+| whisar.toml | convert: conversion, block decks and model | 54 | 102 s mean, 118 s at most | 92 |
+| whisar.toml | step: input steps from 50 Ω and 10 kΩ | 31 | 121 s mean, 165 s at most | 62 |
+| whisar.toml | model: block decks, ramp and sine | 30 | 23 s | 11 |
+| whisar.toml | power | 1 | 198 s | 3 |
+| whisar.toml | reference_code, reference, offset, noise, flow, logic | 55 | 1 s to 80 s | 8 |
+| whisar.toml | planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 340 s in all | about 22 |
 | cap_array.toml | DRC, LVS, extraction, bit_weights at three corners and its fault | | about 15 s | under 1 |
 | | installation, synthesis, layout and tests | | | about 1 |
 
-The rows of whisar.toml took 778 s and its faults 287 s, run after the rows. signoff runs the step bench at 17 points: 12 for the rails from 50 Ω, 4 from 10 kΩ and 1 for the latest step. On 2 cores the run of 49616ef would take about an hour of wall time if the runs kept both cores busy, and the slower afb6027 run about 1 hour 45 minutes, inside CI's two hours.
+The rows of whisar.toml took 1379 s and its faults 340 s, run after the rows. signoff runs the step bench at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5. The 14 runs with the step after F1 cover two conversions each and cost 35 CPU minutes. On 2 cores this run would take about 100 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare at this machine's speed. Earlier runs of the project on this machine ran up to twice as fast or as slow from hour to hour (1079 s and 113 CPU minutes for commit 49616ef, 1841 s and 203 CPU minutes for afb6027 two hours before it).
 
 ## Setting up
 
