@@ -62,7 +62,7 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R0
      - data and done update. The trial switches open, then the reset switches take the top plate and the hold node, then the input switches close and the bottom plates track vin
    * - F1
-     - The top-plate switch opens: the input is sampled. The input switches open 1.9 ns later and the MSB trial starts 0.6 ns after that, bit 7 to vref and the rest to ground (tt)
+     - The top-plate switch opens: the input is sampled. The input switches open 1.9 ns later and the MSB trial starts 0.6 ns after that, bit 7 to vref and the rest to ground (tt, a copy of the step deck with the switch gates written out, run once on the circuit of commit d0e0642, extracted array and schematic blocks)
    * - R2
      - The comparator's strobe is enabled. No switch moves
    * - F2
@@ -337,7 +337,7 @@ Each plot is made by the script of the same name in ``doc/`` from the output of 
 
 .. figure:: cap_array.png
 
-   The capacitor array as drawn in Magic: 16 x 16 units in common centroid inside a ring of dummy units (``doc/plot_layout.py``).
+   The capacitor array as drawn in Magic, 111.5 µm x 99.9 µm: 16 x 16 units in common centroid inside a ring of dummy units (``doc/plot_layout.py`` from ``make layout``).
 
 Integrating whisar
 ------------------

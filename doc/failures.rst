@@ -96,6 +96,8 @@ Cause: a plate held by its switch follows the top plate through its capacitor un
 
 Why not fixed: the plates are driven nodes, so the charge that flows while they are outside the rails does not reach the top plate, which stays inside the rails with at least 0.10 V to spare. At -0.41 V and ff_hot, the off track switch of bit 6 conducts 7 uA from vin into the plate, about 4 fC over 0.6 ns (DC operating points of the devices alone at 85 C). The junctions that this dip forward-biases are the n+ drains of the plate's NMOS switches, into the p substrate, so for that nanosecond they inject electrons into the substrate beside where the switch bank will be drawn. The drawn bank therefore needs a guard ring between it and the reset switches and comparator. vin then has several microseconds to settle before it is sampled again. Slowing the MSB's fall to shrink the dip is the trade that an earlier note shows: with bit 7's NMOS at 1 um, the set bit 6 lifted the top plate above vdd. No row bounds the bottom plates. A bound on them would need slew-limited switch drivers, which the design does not have.
 
+With the MSB trial started just after F1, the CI run of commit 4d55404 read the same: a plate held at ground down to -0.405 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.113 V above vdd (ff_hot, 254.5 LSB), and the twelve window step runs -0.396 V and 0.113 V, in each run's waveforms over the whole run.
+
 Stock flow rebuilt the switch timing
 ------------------------------------
 
@@ -160,3 +162,12 @@ Cause: the top plate and the hold node were released at F1, but the input switch
 Fix, first step: the input switches opened one delay stage after tp_on_b rose at F1, and the bottom plates floated until the MSB trial at R2 (a working copy of sar_ctrl, not kept). The window steps then kept the top plate inside the rails at tt, ss_cold and ff_hot, with the code in progress right. The floating plates did not hold still, though. With vin near vdd, the LVT PMOS of each off input switch leaks, 0.86 uA for bit 7's 4 um device at ff_hot (a deck of that bp_switch alone with its plate at -66 mV, not kept), and the floating array is held only by its parasitics. After a step 0.25 us after F1 at ff_hot the plates rose by 0.5 V to 1.6 V and carried the top plate from 0.98 V to 1.52 V by R2, and a step 20 ns after F1 took the top plate 21 mV above vdd, although the code was still right.
 
 Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (a hand-run copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
+
+Reset leakage bench read the solver, not the switch
+---------------------------------------------------
+
+The first runs of the reset leakage bench read about 1.6 pA/V of plate voltage at ss_cold, more than the switch leaks there, and the current rang by about 17 pA after each 20 ns ramp without dying out (the first versions of the bench, read in their waveforms).
+
+Cause: ngspice puts gmin, 1e-12 S by default, across every junction, which at ss_cold is more than the switch's whole leakage, and the trapezoidal rule rang on the ideal plate source's ramps.
+
+Fix: the bench sets gmin to 1e-18 S and integrates with Gear. The current then settled within 1e-11 nA inside each level, and at ss_cold it reads at the solver's floor of about 0.02 fA, so the leakage there is below 0.1 fA (the runs named under the error budget's table, on commit 4d55404).

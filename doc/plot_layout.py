@@ -19,6 +19,7 @@ LAYERS = [
     ("71/20", "met4", 0x902090, 1),
 ]
 TITLE_LAYER = (1000, 0)
+SCALE_UM = 20
 
 
 def main():
@@ -37,6 +38,18 @@ def main():
     title_layer = layout.layer(*TITLE_LAYER)
     top.shapes(title_layer).insert(text.transformed(shift.to_itype(layout.dbu)))
 
+    # Draw a scale bar and plain labels under and beside the array
+    # The GDS pin labels overlap at this size, so the view hides them.
+    label = height * 0.7
+    bar = db.DBox(box.left, box.bottom - 2.2 * label, box.left + SCALE_UM, box.bottom - 1.6 * label)
+    top.shapes(title_layer).insert(bar.to_itype(layout.dbu))
+    notes = [(f"{SCALE_UM} um", box.left + SCALE_UM + label * 0.5, box.bottom - 2.6 * label),
+             ("bit lines b7 to b0 and bt on the right, top plate on the left", box.left, box.bottom - 4.4 * label)]
+    for words, left, bottom in notes:
+        shape = font.text(words, layout.dbu, label / font.dheight())
+        top.shapes(title_layer).insert(shape.transformed(db.DTrans(left, bottom).to_itype(layout.dbu)))
+    print(f"plot_layout: array {box.width():.1f} um x {box.height():.1f} um", file=sys.stderr)
+
     # Add each layer to the view
     for source, name, colour, fill in LAYERS + [("%d/%d" % TITLE_LAYER, "title", 0x000000, 0)]:
         node = lay.LayerPropertiesNode()
@@ -51,6 +64,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("grid-show-ruler", "false")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image_with_options(PNG, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
