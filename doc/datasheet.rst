@@ -291,6 +291,10 @@ The rails in the table are those of the whole run. Their extremes come at the MS
 
 A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on the circuit of commit d0e0642, read in each run's ``step.dat``). The conversion that start's fall let finish read 0, the code of its input. These two runs are not in CI.
 
+A reset, a falling start and a 1% step of vdd and vref together were also tried in each phase of the second conversion at ff_hot: at R0, in tracking 0.75 µs after it, 0.25 µs after F1 in the MSB trial, and at 17.25 µs in the bit trials. These were hand-run copies of the step deck on the circuit of commit d0e0642, with the capacitor array extracted and the other blocks schematic, and none is in CI. The input was 50 mV below vss for the reset and start runs and 64.5 LSB of the flat supply for the supply steps. In every run the top plate and the hold node stayed inside the rails over the whole run, at least 0.77 V above vss and 0.07 V under vdd. Every conversion that finished read 0 after a reset or a falling start. With the supply step, the conversion under way read 63, the ratiometric code, when the step came in tracking, at R0 or in the MSB trial, and 64 when it came in the bit trials, after the MSB had been decided against the old vref. The next conversion read 63 in every case. A reset at R0 cut that done pulse short, as a reset clears data and done.
+
+A reset restarts tracking in the same order as R0, in copies of the reset runs that held the solver's steps to 0.05 ns for 15 ns after rst_n fell. The trial switches opened 1.47 ns after rst_n crossed vdd/2, tp_on rose 0.26 ns later and trk 0.69 ns after that, against 0.27 ns and 0.70 ns at R0. tp_on_b, which turns the reset PMOS on, falls 0.14 ns before the trial switches open on a reset, as it does by 0.19 ns at R0 at tt. Off the clock edges, the solver's steps in the longer runs were too coarse to resolve this order, so only those copies give it.
+
 .. figure:: step.png
 
    An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run above (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
