@@ -69,7 +69,7 @@ The crossings of the specification's ranges, the mismatch sweep and a sweep of i
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 4d55404, alone on the machine on 2026-12-25, took 94.7 s user and 1.4 s system. The same command on the circuit before the MSB trial moved to F1 (the sar_ctrl of commit ae5cae3), run right after it, took 82.8 s user, and on the day's earlier machine the circuit of commit 49616ef took 56.2 s, so this machine ran about 1.45 times slower than then and the new switch timing costs about 14% more solver time a conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time.
 
-The CI run of commit 4d55404 took 1741 s of wall time (29.0 minutes) and 194 CPU minutes (11470 s user and 171 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. Both sit just inside the budget of 30 minutes and 200 CPU minutes. The commits after 4d55404 change documents, plots and one row's description only. `.ci/run` in a fresh clone of commit 2bd33ca, with shared/ beside it and an empty HOME, ended the same way, SIGNOFF PASS on both configurations with signoff/pending empty, in 1581 s (26.4 minutes) and 173 CPU minutes (10203 s user and 160 s system), the rows of whisar.toml in 1222 s and its faults in 340 s. From the times of each run folder's files in that run:
+The CI run of commit 4d55404 took 1741 s of wall time (29.0 minutes) and 194 CPU minutes (11470 s user and 171 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. Both sit just inside the budget of 30 minutes and 200 CPU minutes. The commits after 4d55404 change documents, plots and one row's description only. `.ci/run` in a fresh clone of commit 2bd33ca, with shared/ beside it and an empty HOME, ended the same way, SIGNOFF PASS on both configurations with signoff/pending empty, in 1581 s (26.4 minutes) and 173 CPU minutes (10203 s user and 160 s system), the rows of whisar.toml in 1222 s and its faults in 340 s. The run of commit 71a70b8, whose further changes are the datasheet's record of resets, falling starts and supply steps in each phase, the failure notes and the array's picture, ended the same way in 1435 s (23.9 minutes) and 155 CPU minutes (9174 s user and 144 s system). This sentence is the only change after it. From the times of each run folder's files in that run:
 
 | Configuration | Work | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|---|
