@@ -20,17 +20,26 @@ setup:
 	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 
 # Convert one input at the typical corner
+# --samples 0 leaves out the mismatch samples of codes_mismatch, which also
+# feeds on the convert bench.
 SIM_INPUT ?= 127.5
+SIM_JOBS ?= 1
+SIM_OUT := $(BUILD)/sim
 sim: setup netlists layout
-	signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=$(SIM_INPUT)
+	@echo "sim: one conversion of $(SIM_INPUT) LSB at tt, on transistors and in the model"
+	@echo "sim: about 2 minutes on one core; the logs grow in $(SIM_OUT)/spec/convert"
+	signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=$(SIM_INPUT) --samples 0 -j $(SIM_JOBS) --out $(SIM_OUT)
 
 # Run the unit tests
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Run every sign-off configuration whole
+# Run every sign-off configuration whole, side by side
+# whisar.toml takes longest, so it starts first. Every exit status is
+# collected, and any failure fails the target.
+SIGNOFF_ORDER := signoff/whisar.toml $(filter-out signoff/whisar.toml,$(CONFIGS))
 signoff: netlists
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(PYTHON) -m whisar.signoff_all $(SIGNOFF_ORDER)
 
 check: netlists test signoff
 
@@ -72,7 +81,7 @@ $(BUILD)/layout/cap_array.gds: layout/cap_array.tcl
 	@test -s $@ || { echo "error: $@ was not written"; exit 1; }
 
 # Crossings and mismatch sweep, outside CI
-CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSINGS_CONFIG := sweeps/crossings.toml
 CROSSING_INPUTS := 1.5,127.5,128.5,254.5
 MISMATCH_INPUTS := 1.5,16.5,31.5,47.5,63.5,64.5,95.5,112.5,127.5,128.5,143.5,160.5,191.5,192.5,223.5,254.5
 OVERRANGE_SIDES := -1,1
@@ -138,3 +147,22 @@ STEP_SWEEP := --at direction=-1,1 --at idle=0 --at step_delay_us=$(STEP_TIMES) -
 steps: netlists layout
 	$(call run_sweep,$(BUILD)/steps/ff_hot_50,step,signoff/whisar.toml step --corner ff_hot --at step_ohms=50 $(STEP_SWEEP),window_code trial_code)
 	$(call run_sweep,$(BUILD)/steps/tt_10k,step,signoff/whisar.toml step --corner tt --at step_ohms=10000 $(STEP_SWEEP),window_code trial_code)
+
+# Plain ngspice decks of the convert bench, one a corner
+# The old decks are removed first, so a corner that is not written again
+# cannot pass on a stale deck.
+DECK_CORNERS := tt,ss_cold,ff_hot
+DECK_JOBS ?= 3
+.PHONY: decks
+decks: netlists layout
+	rm -rf $(BUILD)/decks
+	@mkdir -p $(BUILD)/decks
+	@set -o pipefail; signoff sim sweeps/decks.toml decks --corner $(DECK_CORNERS) --samples 0 -j $(DECK_JOBS) \
+	  --out $(BUILD)/decks/runs 2>&1 | tee $(BUILD)/decks/runs.txt
+	@for corner in $$(echo $(DECK_CORNERS) | tr , ' '); do \
+	  grep -q "^decks $$corner: .*decks_written=1" $(BUILD)/decks/runs.txt || { echo "error: no deck was written at $$corner"; exit 1; }; \
+	  for file in convert.sp header.spice cells.spice .spiceinit $$(sed -n 's/^\.include //p' $(BUILD)/decks/$$corner/convert.sp); do \
+	    test -s $(BUILD)/decks/$$corner/$$file || { echo "error: $(BUILD)/decks/$$corner/$$file is missing"; exit 1; }; \
+	  done; \
+	  echo "decks: $(BUILD)/decks/$$corner/convert.sp"; \
+	done

@@ -259,7 +259,10 @@ module logic_bench;
 
     initial begin
         int previous;
-        if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.8;
+        if (!$value$plusargs("vdd=%f", vdd)) begin
+            $display("error: the bench setting +vdd= is missing");
+            $fatal(1);
+        end
         lsb = vdd / 256;
         vin = centre(input_code(0));
 

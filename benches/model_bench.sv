@@ -26,7 +26,10 @@ module model_bench;
         if (!$value$plusargs("mode=%s", mode)) mode = "dc";
         if (!$value$plusargs("codes=%s", codes_path)) codes_path = "codes.txt";
         if (!$value$plusargs("conversions=%d", conversions)) conversions = 1;
-        if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.8;
+        if (!$value$plusargs("vdd=%f", vdd)) begin
+            $display("error: the bench setting +vdd= is missing");
+            $fatal(1);
+        end
         if (!$value$plusargs("start_lsb=%f", start_lsb)) start_lsb = -2;
         if (!$value$plusargs("stop_lsb=%f", stop_lsb)) stop_lsb = 258;
         if (!$value$plusargs("vin_lsb=%f", vin_lsb)) vin_lsb = 127.5;

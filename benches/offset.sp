@@ -107,6 +107,23 @@ let repeat_delta_uv = abs($top_value - top_first) * 1e6
 let offset_lsb = ((low + high) / 2 - vdd_value / 2) / lsb
 echo "offset_lsb = $&offset_lsb"
 echo "repeat_delta_uv = $&repeat_delta_uv"
+
+* Time the decision 1 LSB above the flip point
+* The latch starts with above high, so this input makes both outputs switch.
+* The delay runs from the strobe's midpoint to the later output's midpoint.
+let half = vdd_value / 2
+set half = "$&half"
+alter vinput dc = (low + high) / 2 + lsb
+save cmp_clk above_b
+tran 1n 2.6u 0 5n
+meas tran above_before find v(above) at=2.49u
+meas tran above_fall trig v(cmp_clk) val=$half rise=1 targ v(above) val=$half fall=1
+meas tran above_b_rise trig v(cmp_clk) val=$half rise=1 targ v(above_b) val=$half rise=1
+if above_before < $half
+  echo "error: above fell before the strobe"
+end
+let decision_ns = max(above_fall, above_b_rise) * 1e9
+echo "decision_ns = $&decision_ns"
 .endc
 
 .end

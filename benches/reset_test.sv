@@ -7,7 +7,7 @@ module reset_test;
     localparam real HALF = 500;
     localparam int  WIDTH = 31;
 
-    real  vin = 100.5 * 1.8 / 256;
+    real  vdd, vin;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
@@ -93,6 +93,11 @@ module reset_test;
 
     initial begin
         int count;
+        if (!$value$plusargs("vdd=%f", vdd)) begin
+            $display("error: the bench setting +vdd= is missing");
+            $fatal(1);
+        end
+        vin = 100.5 * vdd / 256;
 
         // Hold reset for four rising edges and release it between edges
         #4250 rst_n = 1'b1;

@@ -42,12 +42,12 @@ Each call of ``signoff sim`` runs up to ``SWEEP_JOBS`` simulations at once (6 un
    * - ``FOLDER/spec/BENCH/RUN``
      - each run's deck, log, waveforms and post log
 
-A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured, does not stand in ``signoff/pending`` and is not one that the sweep leaves unmeasured on purpose (step_code in the step runs that stop after F1, and window_code and trial_code in the step runs that meet no conversion in progress). A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` itself exits with 1 whenever model_agreement is not measured, which it is not while the model is not built, and with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
+A target fails only when a run cannot give its figures: ``signoff sim`` cannot read the configuration, its printout stops before its last line, a run line carries an error in place of figures, or a row is not measured, does not stand in ``signoff/pending`` and is not one that the sweep leaves unmeasured on purpose (step_code in the step runs that stop after F1, and window_code and trial_code in the step runs that meet no conversion in progress). A missed row does not fail the target. It stays in the printout and in ``values.csv``, and you must read them. ``signoff sim`` exits with 1 for a missed row, a row not measured or a failed post, but with 0 when a bench without rows fails in ngspice, so the targets judge the printout rather than the exit status.
 
 Crossings
 ---------
 
-The crossings and the mismatch sweep below ran before the MSB trial was moved to start just after F1 (commit d0e0642), on the circuit of the commits named above each table, and were not run again. Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``signoff/crossings/crossings.toml``, which includes the sign-off configuration and adds two corners. It lives below ``signoff`` because ``make signoff`` runs every configuration in ``signoff`` whole.
+The crossings and the mismatch sweep below ran before the MSB trial was moved to start just after F1 (commit d0e0642), on the circuit of the commits named above each table, and were not run again. Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``sweeps/crossings.toml``, which includes the sign-off configuration and adds two corners and the over-range and reset leakage benches. It serves ``make crossings`` and is not a sign-off, so it lives outside ``signoff``, every configuration of which CI signs off whole. The runs below were made when it was ``signoff/crossings/crossings.toml``, with the same contents.
 
 .. list-table::
    :header-rows: 1

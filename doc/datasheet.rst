@@ -72,12 +72,12 @@ R and F are the rising and falling edges of clk, numbered from the start of a co
    * - R10
      - data loads the code and done rises. This edge is R0 of the next conversion
 
-The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom plates alike. From the MSB trial on every bottom plate is driven, so an input step after F1 reaches the conversion in progress only through the open input switches' capacitance. A reset asserted within a conversion and a conversion that ends after start fell restart tracking in the same order as R0. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. The clock can stop, high or low, and restart within a conversion without losing its state. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL, not on transistors, where a stopped clock would let the top plate leak.
+The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom plates alike. From the MSB trial on every bottom plate is driven, so an input step after F1 reaches the conversion in progress only through the open input switches' capacitance. A reset asserted within a conversion and a conversion that ends after start fell restart tracking in the same order as R0. The first done comes 13 rising edges after start rises, or after rst_n is released with start high, because both pass through two flip-flops. When start falls, the conversion under way completes and no further one starts. A reset within a conversion abandons it, clears data and done, and the next conversion after release is correct. These cases were run in the logic bench (``benches/logic_bench.sv``) around the model and the RTL. There the clock also stopped, high or low, within a conversion and restarted without the logic losing its state. That was run in the RTL only, not on transistors, where the top plate leaks while the clock is stopped, so keep the clock running during a conversion.
 
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the offset bench's flip point and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -190,9 +190,35 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      -
      - Extracted
 
-The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.07 ns at tt), then divided by α and the LSB.
+The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. While the macro idles with start low it draws far less, most of it the clock's load on sar_ctrl. At ff_hot, where leakage is highest, the idle bench measured the current averaged over 8 µs with the clock running and with it stopped after four periods:
 
-The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 38.3 ns of setup slack and 0.27 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 46.0 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 66 kit cells that the RTL places by hand, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+.. list-table::
+   :header-rows: 1
+
+   * - ff_hot, start low
+     - vdd
+     - vref
+     - vcm
+     - Power, vdd and vref
+   * - Clock running at 1 MHz
+     - 448 nA
+     - 0.08 nA
+     - 0.007 nA
+     - 0.89 µW
+   * - Clock stopped low
+     - 22.4 nA
+     - 0.11 nA
+     - 0.010 nA
+     - 44.5 nW
+   * - Clock stopped high
+     - 22.3 nA
+     - 0.11 nA
+     - 0.010 nA
+     - 44.3 nW
+
+These come from ``signoff sim sweeps/crossings.toml idle --corner ff_hot --at clock_stopped=0,1,2 --samples 0`` on the circuit of commit b121ec9, with the capacitor array extracted and the other blocks schematic. The run is not in CI. No conversion started (done stayed below 3 mV) and the top plate stayed at vcm, within 1.5 mV. You may stop the clock while the macro idles, since no sampled charge is held then. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.07 ns at tt), then divided by α and the LSB.
+
+The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 38.3 ns of setup slack and 0.27 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 46.0 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 66 kit cells that the RTL instantiates directly, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
 
 Input steps and reference moves
 -------------------------------
@@ -291,7 +317,7 @@ The rails in the table are those of the whole run. Their extremes come at the MS
 
 A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on the circuit of commit d0e0642, read in each run's ``step.dat``). The conversion that start's fall let finish read 0, the code of its input. These two runs are not in CI.
 
-A reset, a falling start and a 1% step of vdd and vref together were also tried in each phase of the second conversion at ff_hot: at R0, in tracking 0.75 µs after it, 0.25 µs after F1 in the MSB trial, and at 17.25 µs in the bit trials. These were hand-run copies of the step deck on the circuit of commit d0e0642, with the capacitor array extracted and the other blocks schematic, and none is in CI. The input was 50 mV below vss for the reset and start runs and 64.5 LSB of the flat supply for the supply steps. In every run the top plate and the hold node stayed inside the rails over the whole run, at least 0.77 V above vss and 0.07 V under vdd. Every conversion that finished read 0 after a reset or a falling start. With the supply step, the conversion under way read 63, the ratiometric code, when the step came in tracking, at R0 or in the MSB trial, and 64 when it came in the bit trials, after the MSB had been decided against the old vref. The next conversion read 63 in every case. A reset at R0 cut that done pulse short, as a reset clears data and done.
+A reset, a falling start and a 1% step of vdd and vref together were also tried in each phase of the second conversion at ff_hot: at R0, in tracking 0.75 µs after it, 0.25 µs after F1 in the MSB trial, and at 17.25 µs in the bit trials. These were edited copies of the step deck on the circuit of commit d0e0642, with the capacitor array extracted and the other blocks schematic, and none is in CI. The input was 50 mV below vss for the reset and start runs and 64.5 LSB of the flat supply for the supply steps. In every run the top plate and the hold node stayed inside the rails over the whole run, at least 0.77 V above vss and 0.07 V under vdd. Every conversion that finished read 0 after a reset or a falling start. With the supply step, the conversion under way read 63, the ratiometric code, when the step came in tracking, at R0 or in the MSB trial, and 64 when it came in the bit trials, after the MSB had been decided against the old vref. The next conversion read 63 in every case. A reset at R0 cut that done pulse short, as a reset clears data and done.
 
 A reset restarts tracking in the same order as R0, in copies of the reset runs that held the solver's steps to 0.05 ns for 15 ns after rst_n fell. The trial switches opened 1.47 ns after rst_n crossed vdd/2, tp_on rose 0.26 ns later and trk 0.69 ns after that, against 0.27 ns and 0.70 ns at R0. tp_on_b, which turns the reset PMOS on, falls 0.14 ns before the trial switches open on a reset, as it does by 0.19 ns at R0 at tt. Off the clock edges, the solver's steps in the longer runs were too coarse to resolve this order, so only those copies give it.
 
@@ -310,7 +336,7 @@ The table sets each error source, computed from the design's own figures, agains
 
 .. include:: error_budget.rst
 
-kT/C is that of the top plate and the hold node, each sampled once, divided by α. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the model's samples is 0.34 to 0.37 LSB at the three corners. In the whole converter at tt, mismatch sample 3 reads both 127.5 and 128.5 LSB one code high, and the model, with that sample's offset, reads the same codes. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
+kT/C is that of the top plate and the hold node, each sampled once at its own capacitance, divided by α. The hold node's capacitance is measured with its reference copy floating, as it is from F1 on, which puts half of cap_hold in series with the copy's decoupling, so it is about three quarters of the top plate's. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the model's samples is 0.34 to 0.37 LSB at the three corners. In the whole converter at tt, mismatch sample 3 reads both 127.5 and 128.5 LSB one code high, and the model, with that sample's offset, reads the same codes. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
 
 The measured DNL of 0.09 to 0.19 LSB is larger than the mismatch alone would give. The ramp puts 32 conversions in each code, so one conversion is 0.031 LSB, and the comparator noise moves each transition by a few conversions, so the worst of 254 codes reads several conversions off. The record's resolution and the noise, not the array, set the measured DNL, and both leave more than half of the limit.
 

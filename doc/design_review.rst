@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, fixing what it found added one, and a review of those repairs added one more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked by hand from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, fixing what it found added one, and a review of those repairs added one more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked out by arithmetic from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -301,7 +301,7 @@ Found while building the model and the logic
      - Runs
    * - 30
      - The stock flow rebuilds the switch timing
-     - With the flow's defaults, 39 of the 64 kit cells that sar_ctrl instantiates by hand (the clock buffer and all 38 delay cells) were removed and 31 buffers were put on the switch drivers' outputs, which changes the order in which the switches close.
+     - With the flow's defaults, 39 of the 64 kit cells that sar_ctrl instantiates directly (the clock buffer and all 38 delay cells) were removed and 31 buffers were put on the switch drivers' outputs, which changes the order in which the switches close.
      - serious
      - The flow sets those cells and the nets they drive dont_touch after synthesis, buffers only the input ports, and builds no clock tree under clk_buf or data_clk. Its script then checks that all 64 instances keep their masters.
      - The flow bench, which prints no figure if one of the 64 changed.

@@ -49,6 +49,7 @@ ROWS = [
     ("Attenuation alpha", "alpha", "{:.3f}"),
     ("Array capacitance, mean (pF)", "c_array_pf", "{:.3f}"),
     ("Top-plate parasitic, mean (fF)", "c_parasitic_ff", "{:.0f}"),
+    ("Hold node, mean (fF)", "c_hold_ff", "{:.0f}"),
     ("kT/C of top plate and hold node (LSB rms)", "ktc_lsb", "{:.4f}"),
     ("Unit mismatch: DNL sigma at the MSB transition (LSB)", "msb_dnl_sigma", "{:.3f}"),
     ("Unit mismatch: INL sigma at mid-scale (LSB)", "inl_sigma", "{:.3f}"),
@@ -83,7 +84,8 @@ def read_run(folder):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    needed = [f"c_{unit}_ff" for unit in UNITS] + ["c_parasitic_ff", "noise_lsb", "offset_lsb", "temp", "vdd"]
+    needed = [f"c_{unit}_ff" for unit in UNITS] + ["c_parasitic_ff", "c_hold_ff", "noise_lsb", "offset_lsb",
+                                                    "temp", "vdd"]
     missing = [name for name in needed if name not in settings]
     missing += [name for name in ("dnl_lsb", "inl_lsb", "sndr_db") if name not in figures]
     if missing:
@@ -97,12 +99,13 @@ def budget(runs):
     first = everything[0]
     c_array = statistics.mean(sum(settings[f"c_{unit}_ff"] for unit in UNITS) for settings in everything) * 1e-15
     c_total = c_array + statistics.mean(settings["c_parasitic_ff"] for settings in everything) * 1e-15
+    c_hold = statistics.mean(settings["c_hold_ff"] for settings in everything) * 1e-15
     alpha = c_array / c_total
     lsb = first["vdd"] / 256
     kelvin = first["temp"] + 273.15
 
     # Sample the top plate and the hold node, each with its kT/C
-    ktc_lsb = math.sqrt(2 * BOLTZMANN * kelvin / c_total) / alpha / lsb
+    ktc_lsb = math.sqrt(BOLTZMANN * kelvin / c_total + BOLTZMANN * kelvin / c_hold) / alpha / lsb
 
     # Add the unit mismatch of the 255 units that switch at the MSB transition
     msb_dnl_sigma = UNIT_SIGMA * math.sqrt(255)
@@ -123,6 +126,7 @@ def budget(runs):
         "alpha": alpha,
         "c_array_pf": c_array * 1e12,
         "c_parasitic_ff": (c_total - c_array) * 1e15,
+        "c_hold_ff": c_hold * 1e15,
         "ktc_lsb": ktc_lsb,
         "msb_dnl_sigma": msb_dnl_sigma,
         "inl_sigma": inl_sigma,
@@ -219,9 +223,9 @@ def styled(key, value):
 
 
 def leakage_note(corners, runs):
-    commands = [f"``signoff sim signoff/crossings/crossings.toml reset_leakage --corner {corner} --samples 0 -j 1 "
+    commands = [f"``signoff sim sweeps/crossings.toml reset_leakage --corner {corner} --samples 0 -j 1 "
                 f"--at alpha={runs[corner][1]['alpha']:g} --out {runs[corner][0]}``" for corner in corners]
-    return ["", "The reset leakage rows come from the reset_leakage bench of ``signoff/crossings/crossings.toml``, "
+    return ["", "The reset leakage rows come from the reset_leakage bench of ``sweeps/crossings.toml``, "
             "which is not in CI, with each corner's α from this table (" + ", ".join(commands) + "). "
             "A row sums the current of the top plate's off reset switch over the bit trials of an input at that "
             "rail, up to the decision of bit 0, less the current at vcm that the hold node's switch also carries, "

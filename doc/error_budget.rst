@@ -68,4 +68,4 @@
      - 49.42
      - 49.40
 
-The reset leakage rows come from the reset_leakage bench of ``signoff/crossings/crossings.toml``, which is not in CI, with each corner's α from this table (``signoff sim signoff/crossings/crossings.toml reset_leakage --corner tt --samples 0 -j 1 --at alpha=0.862 --out build/leakage/tt``, ``signoff sim signoff/crossings/crossings.toml reset_leakage --corner ss_cold --samples 0 -j 1 --at alpha=0.869 --out build/leakage/ss_cold``, ``signoff sim signoff/crossings/crossings.toml reset_leakage --corner ff_hot --samples 0 -j 1 --at alpha=0.853 --out build/leakage/ff_hot``). A row sums the current of the top plate's off reset switch over the bit trials of an input at that rail, up to the decision of bit 0, less the current at vcm that the hold node's switch also carries, and refers the charge to the input. A positive figure reads the code high.
+The reset leakage rows come from the reset_leakage bench of ``sweeps/crossings.toml``, which is not in CI, with each corner's α from this table (``signoff sim sweeps/crossings.toml reset_leakage --corner tt --samples 0 -j 1 --at alpha=0.862 --out build/leakage/tt``, ``signoff sim sweeps/crossings.toml reset_leakage --corner ss_cold --samples 0 -j 1 --at alpha=0.869 --out build/leakage/ss_cold``, ``signoff sim sweeps/crossings.toml reset_leakage --corner ff_hot --samples 0 -j 1 --at alpha=0.853 --out build/leakage/ff_hot``). A row sums the current of the top plate's off reset switch over the bit trials of an input at that rail, up to the decision of bit 0, less the current at vcm that the hold node's switch also carries, and refers the charge to the input. A positive figure reads the code high.

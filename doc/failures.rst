@@ -1,16 +1,16 @@
 Design failures
 ===============
 
-Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. The figures of the notes up to the top plate above vdd after R2 and R3 come from the schematic with estimated wire loads, simulated in ngspice. The later notes' figures come from the converter with its capacitor array drawn and extracted and the other blocks schematic. The single-device figures come from DC operating points of kit devices alone. A hand-run copy is a copy of the project's deck at that corner, edited to write more waveforms or to change one setting, run once with ngspice and not kept in the project.
+Each note gives a failure met while the converter was designed, its cause and its fix. The runs named are those that showed it. The figures of the notes up to the top plate above vdd after R2 and R3 come from the schematic with estimated wire loads, simulated in ngspice. The later notes' figures come from the converter with its capacitor array drawn and extracted and the other blocks schematic. The single-device figures come from DC operating points of kit devices alone. An edited copy is a copy of the project's deck at that corner, edited to write more waveforms or to change one setting, run once with ngspice and not kept in the project.
 
 Kit-cell latches flipped by the solver
 --------------------------------------
 
-The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and hand-run copies of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms of a hand-run copy showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
+The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and edited copies of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms of a edited copy showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
 
-Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion (a hand-run copy, with three other simulations beside it).
+Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion (a edited copy, with three other simulations beside it).
 
-Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB read 127 in about 85 s of CPU (``make sim``). A hand-run copy with breakpoints every 0.1 ns gave the same code and sequence.
+Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB read 127 in about 85 s of CPU (``make sim``). A edited copy with breakpoints every 0.1 ns gave the same code and sequence.
 
 Top plate below ground when a bit is dropped
 --------------------------------------------
@@ -19,9 +19,9 @@ With the fix above, 127.5 LSB converted correctly, but the top plate dipped to -
 
 Cause: at R3 bit 7 is dropped and bit 6 is set. Both switched after the same three delay stages, and bit 7's ground path, with twice the capacitance on a stronger NMOS, pulled the top plate down by vref/2 before bit 6's PMOS had lifted it by vref/4.
 
-Fix, first step: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (``result_early`` and ``result_late`` in sar_ctrl). At tt the lowest top plate rose to 0.090 V at 127.5 LSB, but at ss_cold it was still -0.034 V (``signoff sim ... convert --corner ss_cold``).
+Fix, first step: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (two delayed copies of each result bit in sar_ctrl at the time, which the present sar_ctrl replaced with the taps of one four-stage delay chain a bit, ``result_delay``). At tt the lowest top plate rose to 0.090 V at 127.5 LSB, but at ss_cold it was still -0.034 V (``signoff sim ... convert --corner ss_cold``).
 
-Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first (a hand-run copy of the ss_cold deck with the plates written out).
+Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first (a edited copy of the ss_cold deck with the plates written out).
 
 Fix, second step: every bit's switches now scale with its capacitance (wn = 4 um for bit 7), so the top plate moves monotonically towards each trial level. The lowest top plate at 127.5 LSB became 0.43 V at tt and 0.26 V at ss_cold.
 
@@ -32,7 +32,7 @@ Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path cond
 Sampled input lifted by PMOS leakage at ff_hot
 ----------------------------------------------
 
-At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV (a hand-run copy of the ff_hot deck with the plates written out).
+At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV (a edited copy of the ff_hot deck with the plates written out).
 
 Cause: the vref switches were standard PMOS at L = 0.15 um, which leak 54 nA/um at ff_hot with the input near ground (DC operating point of one device). About 2 uA from 55 um of PMOS flowed through the 10 kOhm source and lifted the sampled voltage by 22 mV, nearly 3 LSB.
 
@@ -43,7 +43,7 @@ Noise bench could not time the integration at ss_cold
 
 The noise run at ss_cold failed with "tint equals what?" (``signoff sim ... noise``).
 
-Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell (a hand-run copy of the noise deck).
+Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell (a edited copy of the noise deck).
 
 Fix: the bench times the lower of lp and ln. The estimate at ss_cold is now 0.016 LSB.
 
@@ -76,14 +76,14 @@ An input 50 mV below vss read 0 and left the next conversion right, but the top 
 
 Cause: bit 7's PMOS was 38 um, four times its matched width. At the MSB trial it lifted the other plates through the top plate before their ground switches held them, and the top plate overshot its settled level by about 0.1 V. The input below vss raised the settled level by about 43 mV, and that left no margin. After the fixed top-plate capacitor of the note above, the floor near full scale no longer needs so wide a PMOS.
 
-Fix: bit 7's PMOS is 19 um. The top plate now overshoots its settled level at R2 by 19 mV at 1.5 LSB at tt (1.690 V against 1.671 V settled, the run's waveforms), and the highest top plate at 1.5 LSB is 0.110 V under vdd at tt, 0.104 V at ss_cold and 0.127 V at ff_hot, while the lowest at 254.5 LSB is 0.129 V, 0.111 V and 0.149 V (``signoff sim signoff/crossings/crossings.toml convert --corner C --at vin_lsb=1.5,254.5``, which runs the convert bench of signoff/whisar.toml, with the array extracted and the other blocks schematic). The input 50 mV below vss now keeps the top plate 59 mV under vdd, and the one 50 mV above vref keeps it 76 mV above ground (the overrange bench at tt).
+Fix: bit 7's PMOS is 19 um. The top plate now overshoots its settled level at R2 by 19 mV at 1.5 LSB at tt (1.690 V against 1.671 V settled, the run's waveforms), and the highest top plate at 1.5 LSB is 0.110 V under vdd at tt, 0.104 V at ss_cold and 0.127 V at ff_hot, while the lowest at 254.5 LSB is 0.129 V, 0.111 V and 0.149 V (``signoff sim sweeps/crossings.toml convert --corner C --at vin_lsb=1.5,254.5``, which runs the convert bench of signoff/whisar.toml, with the array extracted and the other blocks schematic). The input 50 mV below vss now keeps the top plate 59 mV under vdd, and the one 50 mV above vref keeps it 76 mV above ground (the overrange bench at tt).
 
 Hold node's paths not matched to the array at every corner
 -----------------------------------------------------------
 
 The hold capacitor sat on one plate behind an always-on NMOS, sized to match the array's ground switches in parallel at tt. It was still 9 um after the fix for the top plate above vdd had narrowed bits 7 and 6's NMOS, so it was narrowed to 6.6 um, between the array's 131 Ohm with bit 7 at ground and 100 Ohm with bit 7 at vref (DC operating points of the devices alone at tt). The flip point without mismatch then missed its ±0.2 LSB with ss transistors and low passives at 1.62 V and -40 C: -0.34 LSB (``make crossings``, the offset bench at ss_rc_low).
 
-Cause: in the MSB trial, where the offset bench decides, bit 7 returns to vref through its HVT PMOS and the other bits to ground through NMOS, and the two kinds do not track over the corners. The comparator's kickback then settled with different time constants on its two inputs. At ss_rc_low the flip point moved from -0.45 LSB to +0.23 LSB as that NMOS went from 9 um to 4.5 um (``signoff sim signoff/crossings/crossings.toml offset --corner ss_rc_low --samples 0`` on copies of the netlist), so no single width could serve every corner.
+Cause: in the MSB trial, where the offset bench decides, bit 7 returns to vref through its HVT PMOS and the other bits to ground through NMOS, and the two kinds do not track over the corners. The comparator's kickback then settled with different time constants on its two inputs. At ss_rc_low the flip point moved from -0.45 LSB to +0.23 LSB as that NMOS went from 9 um to 4.5 um (``signoff sim sweeps/crossings.toml offset --corner ss_rc_low --samples 0`` on copies of the netlist), so no single width could serve every corner.
 
 Fix: cap_hold's units are split in two halves. One sits behind a copy of bit 7's 19 um HVT PMOS to vref, the other behind an NMOS as wide as bits 6 to bt's ground switches together, so the hold node sees the array's paths of the MSB trial at every corner. whisar_frontend passes both widths from its own switch sizes. The flip point is now -0.070 LSB at tt, +0.117 at ss_cold, -0.039 at ff_hot, -0.148 at ss_rc_low, -0.039 at ff_rc_high, -0.070 at ss_cold at 1.98 V and -0.023 at ff_hot at 1.62 V (the same command on a copy of the netlist, and at tt on the project's own).
 
@@ -101,7 +101,7 @@ With the MSB trial started just after F1, the CI run of commit 4d55404 read the 
 Stock flow rebuilt the switch timing
 ------------------------------------
 
-With the stock OpenROAD flow's defaults, sar_ctrl routed and met timing, but its final netlist had lost 39 of the 64 kit cells that the RTL places by hand, the clock buffer and all 38 delay cells, and held 31 new buffers on the switch drivers' outputs (the flow bench's first runs, read in the flow's 6_final.v).
+With the stock OpenROAD flow's defaults, sar_ctrl routed and met timing, but its final netlist had lost 39 of the 64 kit cells that the RTL instantiates directly, the clock buffer and all 38 delay cells, and held 31 new buffers on the switch drivers' outputs (the flow bench's first runs, read in the flow's 6_final.v).
 
 Cause: the flow's floorplan and placement scripts call remove_buffers, to which the delay cells and the clock buffer are buffers like any other, and the flow buffers every port. The delay chains are what order the switches, so such a netlist would close a set bit's vref path with a dropped bit's ground path still open.
 
@@ -119,7 +119,7 @@ Fix: each plate now records only its path (input, reference, ground or open), an
 Top plate above vdd when tracking restarts after an input step
 --------------------------------------------------------------
 
-With start held high, a conversion of 50 mV below vss followed by an input of 255.5 LSB from 100 Ohm took the top plate to 2.335 V at tt for 26 ns at R0 of the second conversion, and the downward step took it to -0.140 V. A front-end copy held in tracking, with both the input and reset switches on, showed the same for a step from 50 Ohm while the converter idles: 2.33 V at tt and -0.16 V for the step down (a hand-run front-end deck with the switch gates tied, not kept in the project).
+With start held high, a conversion of 50 mV below vss followed by an input of 255.5 LSB from 100 Ohm took the top plate to 2.335 V at tt for 26 ns at R0 of the second conversion, and the downward step took it to -0.140 V. A front-end copy held in tracking, with both the input and reset switches on, showed the same for a step from 50 Ohm while the converter idles: 2.33 V at tt and -0.16 V for the step down (a front-end deck written for the purpose with the switch gates tied, not kept in the project).
 
 Cause: the input switches and both reset switches were released by the same delayed strobe, and above vcm the 4 um reset NMOS has only vdd/2 of gate drive and saturates. The plates then move about 1.8 V within a few nanoseconds through the low resistance of the transmission gates, and the array's 9 pC has nowhere to go but the top plate. While the converter idles with both switches on no order of switching can help.
 
@@ -128,7 +128,7 @@ Fix: each tp_switch has an 8 um PMOS beside its NMOS, gated by tp_on_b, whose dr
 Hold node followed vref after sampling
 --------------------------------------
 
-A 1% step of vref between F1 and R2 left the MSB flip point where it was, 0.03 LSB from its place without the step, where the ratiometric answer moves it by 1.28 LSB (a hand-run copy of the offset deck with vref tied to the supply and the supply stepped at 1.7 us, tt).
+A 1% step of vref between F1 and R2 left the MSB flip point where it was, 0.03 LSB from its place without the step, where the ratiometric answer moves it by 1.28 LSB (a edited copy of the offset deck with vref tied to the supply and the supply stepped at 1.7 us, tt).
 
 Cause: half of cap_hold's units returned to vref through an always-on PMOS, so the hold node moved with 0.43 of any vref change after it was sampled, about as much as the top plate does in the MSB trial.
 
@@ -137,7 +137,7 @@ Fix: that half now returns to vref_copy, a 3 pF MIM capacitor that a 1 um PMOS h
 Offset bisection decided by the solver's tolerance
 --------------------------------------------------
 
-With vss fed through 1 Ohm, the offset bench's flip point without mismatch at ss_cold read -0.32 LSB with vref from 100 Ohm and +0.13 LSB with vref from 1 Ohm, and other small changes to the netlist flipped it between those two values (hand-run copies of the offset deck).
+With vss fed through 1 Ohm, the offset bench's flip point without mismatch at ss_cold read -0.32 LSB with vref from 100 Ohm and +0.13 LSB with vref from 1 Ohm, and other small changes to the netlist flipped it between those two values (edited copies of the offset deck).
 
 Cause: the decisions were not monotonic in the input. A sweep of 16 inputs 1/16 LSB apart showed the comparator deciding both ways in a band of about 0.4 LSB around the flip point, with the top plate minus the hold node at the strobe moving smoothly by 0.35 mV a step. At the default reltol of 1e-3 the solver's error in the currents during the strobe was larger than that difference.
 
@@ -150,7 +150,7 @@ The first clean CI run with the step and reference rows, of commit 23271dc, pass
 
 Cause: the convert runs took 150 s each on average there, against 96 s in the CI run of the last landing, and the 21 step runs added 44 CPU minutes. Most of the first is this machine: the convert deck of commit a1b31b0 and that of the new circuit, run side by side here, each took 124 s for the conversion, where the same deck took 67 s on the machine of the last landing.
 
-Fix: every converter bench releases rst_n at 0.25 us instead of 1.25 us, still a quarter period from either clock edge, so each conversion ends a microsecond earlier, and lets the solver take up to 50 ns between clock edges instead of 20 ns. The timepoint source still holds steps to 0.25 ns for 6 ns after every edge. In hand-run copies of the convert deck at tt, two at once, each change alone took the conversion from 137 s to 111 s and 113 s, with the same code and the node extremes within 9 mV. The 10 kOhm step rows hold to the step at R0, which leaves 1.5 us to F1, because the step while idle comes 4.25 us ahead of F1 and settled within 0.0002 LSB at tt and ss_cold. With these changes the clean CI run of commit afb6027 took 1841 s and 203 CPU minutes, still just over both. The noise deck's timing transient then took steps of at most 20 ps instead of 5 ps, which took a copy of the deck at tt from 5.4 s to 1.9 s of CPU and moved the integration time by 0.7% and the noise estimate by 0.4%.
+Fix: every converter bench releases rst_n at 0.25 us instead of 1.25 us, still a quarter period from either clock edge, so each conversion ends a microsecond earlier, and lets the solver take up to 50 ns between clock edges instead of 20 ns. The timepoint source still holds steps to 0.25 ns for 6 ns after every edge. In edited copies of the convert deck at tt, two at once, each change alone took the conversion from 137 s to 111 s and 113 s, with the same code and the node extremes within 9 mV. The 10 kOhm step rows hold to the step at R0, which leaves 1.5 us to F1, because the step while idle comes 4.25 us ahead of F1 and settled within 0.0002 LSB at tt and ss_cold. With these changes the clean CI run of commit afb6027 took 1841 s and 203 CPU minutes, still just over both. The noise deck's timing transient then took steps of at most 20 ps instead of 5 ps, which took a copy of the deck at tt from 5.4 s to 1.9 s of CPU and moved the integration time by 0.7% and the noise estimate by 0.4%.
 
 Input step after sampling carried the top plate past a rail
 -----------------------------------------------------------
@@ -161,7 +161,7 @@ Cause: the top plate and the hold node were released at F1, but the input switch
 
 Fix, first step: the input switches opened one delay stage after tp_on_b rose at F1, and the bottom plates floated until the MSB trial at R2 (a working copy of sar_ctrl, not kept). The window steps then kept the top plate inside the rails at tt, ss_cold and ff_hot, with the code in progress right. The floating plates did not hold still, though. With vin near vdd, the LVT PMOS of each off input switch leaks, 0.86 uA for bit 7's 4 um device at ff_hot (a deck of that bp_switch alone with its plate at -66 mV, not kept), and the floating array is held only by its parasitics. After a step 0.25 us after F1 at ff_hot the plates rose by 0.5 V to 1.6 V and carried the top plate from 0.98 V to 1.52 V by R2, and a step 20 ns after F1 took the top plate 21 mV above vdd, although the code was still right.
 
-Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (a hand-run copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
+Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (a edited copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
 
 Reset leakage bench read the solver, not the switch
 ---------------------------------------------------

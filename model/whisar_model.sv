@@ -4,7 +4,9 @@
 
 // Front end: sampled charge, bottom plates, comparator
 // The settings come from plusargs, so one build serves every corner and
-// sample. Capacitances are in fF and voltages in V.
+// sample. Capacitances are in fF, voltages in V and the decision delay in ns.
+// Every setting must be given. A missing one ends the run with $fatal, so
+// that no run falls back on a typed value.
 module whisar_frontend_model (
     input  real        vin,
     input  logic       trk,
@@ -36,30 +38,38 @@ module whisar_frontend_model (
     logic   top_held, decision;
 
     // Read the settings
-    function automatic real setting(input string name, input real fallback);
+    int missing = 0;
+
+    function automatic real setting(input string name);
         real value;
         if ($value$plusargs({name, "=%f"}, value)) return value;
-        return fallback;
+        $display("error: the model setting +%s= is missing", name);
+        missing++;
+        return 0;
     endfunction
 
     initial begin
-        vdd         = setting("vdd", 1.8);
-        vref        = setting("vref", vdd);
-        vcm         = setting("vcm", vdd / 2);
-        temp_c      = setting("temp", 27);
+        vdd         = setting("vdd");
+        vref        = setting("vref");
+        vcm         = setting("vcm");
+        temp_c      = setting("temp");
         for (int bit_index = 0; bit_index < 8; bit_index++)
-            capacitance[bit_index] = setting($sformatf("c_b%0d_ff", bit_index), 21.1 * (2 ** bit_index));
-        capacitance[8] = setting("c_bt_ff", 21.1);
-        c_parasitic = setting("c_parasitic_ff", 880);
-        offset_lsb  = setting("offset_lsb", 0);
-        noise_lsb   = setting("noise_lsb", 0);
-        decision_ns = setting("decision_ns", 5);
-        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+            capacitance[bit_index] = setting($sformatf("c_b%0d_ff", bit_index));
+        capacitance[8] = setting("c_bt_ff");
+        c_parasitic = setting("c_parasitic_ff");
+        c_hold      = setting("c_hold_ff");
+        offset_lsb  = setting("offset_lsb");
+        noise_lsb   = setting("noise_lsb");
+        decision_ns = setting("decision_ns");
+        if (!$value$plusargs("seed=%d", seed)) begin
+            $display("error: the model setting +seed= is missing");
+            missing++;
+        end
+        if (missing > 0) $fatal(1, "%0d model settings missing", missing);
 
         c_array = 0;
         for (int unit_index = 0; unit_index <= 8; unit_index++) c_array += capacitance[unit_index];
         c_total = c_array + c_parasitic;
-        c_hold  = setting("c_hold_ff", c_total);
         alpha   = c_array / c_total;
         lsb     = vref / 256;
 

@@ -8,10 +8,9 @@
 * switches, so those widths are parameters here and reach both.
 
 * Input resistor
-* It limits how fast a full-scale input step can drive the plates while
-* tracking, to what the reset paths carry with the top plate inside the rails
-* (0.24 V under vdd at ss with low passives from 50 Ohm). 3.6 kOhm still
-* settles a 10 kOhm source to 0.05 LSB in 1.1 us at ss_cold.
+* It slows a full-scale input step to what the reset paths carry with the top
+* plate inside the rails (50 Ohm source, ss, low passives), and still lets a
+* 10 kOhm source settle to 0.05 LSB in 1.1 us at ss_cold.
 xinput_resistor vin vin_track vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 
 * Capacitor array and fixed top-plate capacitor
@@ -21,13 +20,12 @@ xtop_fixed top vss cap_top
 * Bottom-plate switches, widths per bit
 * Widths scale with each bit's capacitance, so the plates settle with one time
 * constant. wp = 4.7 wn of HVT PMOS matches each vref path to its ground path,
-* and bits 3 to bt sit at the 0.42 um minimum. Bit 7's PMOS, 19 um, is twice
-* its matched width: near full scale it holds bit 7 at vref while the other
-* plates fall at the MSB trial, and near zero scale it lets the top plate
-* overshoot its settled level by only 20 mV there (0.1 V with 38 um, which
-* took the top plate above vdd on an input 50 mV below vss). Bits 7 and 6 have
-* narrower NMOS, so a dropped MSB falls over a few nanoseconds and does not drag
-* the held plates far below ground.
+* and bits 3 to bt sit at the 0.42 um minimum. Bit 7's PMOS is twice its
+* matched width, so near full scale it holds bit 7 at vref while the other
+* plates fall at the MSB trial, and near zero scale the top plate overshoots
+* its settled level by about 20 mV. Bits 7 and 6 have narrower NMOS, so a
+* dropped MSB falls over a few nanoseconds and does not drag the held plates
+* far below ground.
 xbp7 b7 vin_track vref trk trk_b ref_b7 gnd7 vdd vss bp_switch wn=2 wp={wp7} wtn=4 wtp=4
 xbp6 b6 vin_track vref trk trk_b ref_b6 gnd6 vdd vss bp_switch wn={wn6} wp=9.4 wtn=2 wtp=2
 xbp5 b5 vin_track vref trk trk_b ref_b5 gnd5 vdd vss bp_switch wn={wn5} wp=4.7 wtn=1 wtp=1

@@ -93,7 +93,7 @@ def instance(spice, name):
 
 
 def test_known_netlist():
-    print("kit_netlist: the small netlist gives the SPICE worked out by hand")
+    print("kit_netlist: the small netlist gives the SPICE written out in EXPECTED")
     assert convert() == EXPECTED
 
 

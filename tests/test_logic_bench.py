@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from whisar import logic_bench, model
 from whisar.blocks import BlockError
-from whisar.logic_bench import read_count, run_bench
+from whisar.logic_bench import NOMINAL, read_count, run_bench
 
 CASES = Path(__file__).parent / "cases"
 GARBLED = (CASES / "logic_figures_garbled.txt").read_text().splitlines()
@@ -61,3 +62,28 @@ def test_run_that_crashes_fails(tmp_path):
 def test_run_past_its_time_fails(tmp_path):
     with pytest.raises(BlockError, match="ran past"):
         run_bench(["sleep", "10"], tmp_path / "hang.log", "failures", timeout=0.5)
+
+
+def test_nominal_set_gives_every_model_setting():
+    print(f"nominal: {NOMINAL}")
+    assert sorted(NOMINAL) == sorted(model.SETTINGS)
+
+
+def test_benches_pass_on_the_nominal_set(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main() == 0
+    for top, _ in logic_bench.BENCHES:
+        log = (tmp_path / f"{top}.log").read_text()
+        assert "error" not in log.lower()
+
+
+def test_benches_without_a_nominal_setting_fail(tmp_path):
+    for top, figure in logic_bench.BENCHES:
+        program = model.build(tmp_path, top)
+        for name in NOMINAL:
+            print(f"{top} without +{name}=")
+            settings = [f"+{key}={value}" for key, value in NOMINAL.items() if key != name]
+            log = tmp_path / f"{top}_without_{name}.log"
+            with pytest.raises(BlockError, match="exited with 1"):
+                run_bench(["vvp", "-n", program.name, *settings], log, figure, cwd=tmp_path)
+            assert f"setting +{name}= is missing" in log.read_text()

@@ -3,7 +3,7 @@ import pytest
 from whisar import convert_bench, convert_post, power_post
 from whisar.measure import MeasureError
 from whisar.wrdata import TableError, read_table
-from tests.waveforms import conversion_table, write_table
+from tests.waveforms import PLATES, conversion_table, write_table
 
 
 def convert_figures(tmp_path, table, vdd=1.8, vin=128.5):
@@ -38,6 +38,21 @@ def test_convert_prints_top_plate_over_vdd(tmp_path):
     printed = convert_figures(tmp_path, table, vdd=1.62, vin=3.5)
     assert float(printed["top_over_vdd_v"]) == pytest.approx(0.05)
     assert float(printed["top_max_v"]) == pytest.approx(1.70)
+
+
+@pytest.mark.parametrize("lowest, highest", [("b7", "bt"), ("bt", "b7"), ("b3", "b3")])
+def test_convert_takes_plate_extremes_over_every_plate(tmp_path, lowest, highest):
+    table = conversion_table([3])
+    for index, plate in enumerate(PLATES):
+        name = plate.rsplit(".", 1)[1]
+        values = [0.9] * len(table["time"])
+        values[10 + index] = -0.40 if name == lowest else -0.10
+        values[40 + index] = 2.10 if name == highest else 1.85
+        table[plate] = values
+    print(f"plates dip to -0.10 V and rise 0.05 V over vdd, {lowest} to -0.40 V, {highest} to 0.30 V over")
+    printed = convert_figures(tmp_path, table, vin=3.5)
+    assert float(printed["plate_min_v"]) == pytest.approx(-0.40)
+    assert float(printed["plate_over_vdd_v"]) == pytest.approx(0.30)
 
 
 def test_convert_without_table_fails(tmp_path):

@@ -6,10 +6,11 @@ from whisar.preflight import SOURCES, missing_items
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_wrong_kit_name_is_reported():
+def test_wrong_kit_name_is_reported(tmp_path):
     print("preflight: the made-up kit nokit must be missing")
-    missing = missing_items(ROOT, os.environ.get("PDK_ROOT", "/opt/pdk"), "nokit", tools=[])
-    assert any("nokit" in item for item in missing)
+    (tmp_path / "sky130A").mkdir()
+    missing = missing_items(ROOT, str(tmp_path), "nokit", tools=[])
+    assert missing == [f"kit nokit under {tmp_path}"]
 
 
 def test_missing_tool_is_reported():

@@ -52,13 +52,28 @@ def context_from_environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(values[name]).is_file():
             raise BlockError(f"{name} names {values[name]}, which does not exist")
-    seed_text = os.environ.get("SIGNOFF_SEED", "")
+
+    # Take the seed of the run's decks
+    # signoff sets SIGNOFF_SEED empty at a point without mismatch, and its
+    # header then gives ngspice its own seed, which the model takes too.
+    seed_text = os.environ.get("SIGNOFF_SEED")
+    if seed_text is None:
+        raise BlockError("SIGNOFF_SEED is not set")
+    if not seed_text:
+        found = re.findall(r"^\.option\s+seed\s*=\s*(\S+)", Path(values["SIGNOFF_HEADER"]).read_text(),
+                           re.IGNORECASE | re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"SIGNOFF_SEED is empty and {values['SIGNOFF_HEADER']} has "
+                             f"{len(found)} .option seed lines, not one")
+        seed_text = found[0]
     try:
         vdd = float(values["SIGNOFF_VDD"])
         temp = float(values["SIGNOFF_TEMP"])
-        seed = int(seed_text) if seed_text else 1
+        seed = int(seed_text)
     except ValueError as error:
         raise BlockError(f"unreadable setting: {error}") from None
+    if seed < 1:
+        raise BlockError(f"seed {seed} is not 1 or more")
     folder = Path(values["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))

@@ -23,6 +23,8 @@ def main():
 
         # Convert in the model with this run's block figures
         values = model.settings(model.block_figures(context), context.vdd, context.temp, context.seed)
+        for key, value in values.items():
+            print(f"model setting {key} = {value:g}", file=sys.stderr)
         program = model.build(context.folder)
         (model_code,) = model.run(program, values, "dc", mode="dc", conversions=1, vin_lsb=vin_lsb)
         code = dict(transistors)["code"]

@@ -17,6 +17,32 @@ TIMEOUT_S = 300
 
 SHOWN_LINES = 20
 
+# Nominal model settings of both benches
+# They check the control logic, so the front end converts ideally at the typical corner.
+NOMINAL = {
+    # Typical corner's supply and temperature
+    "vdd": 1.8,
+    "temp": 27,
+    # vref and vcm tied to the supply as in the convert deck
+    "vref": 1.8,
+    "vcm": 0.9,
+    # Ideal binary units of the drawn array's size
+    **{f"c_b{bit}_ff": 21.1 * 2**bit for bit in range(8)},
+    "c_bt_ff": 21.1,
+    # Top-plate parasitic that gives the typical alpha of 0.862
+    "c_parasitic_ff": 865,
+    # Hold node's capacitance as sampled at the typical corner
+    "c_hold_ff": 4770,
+    # No comparator offset, so each code is floor(vin / LSB)
+    "offset_lsb": 0,
+    # No comparator noise, so a code centre converts the same every time
+    "noise_lsb": 0,
+    # Decision delay at the typical corner, 1 LSB past the flip point
+    "decision_ns": 1.5,
+    # One fixed seed for the kT/C draws
+    "seed": 1,
+}
+
 
 def read_count(text, name):
     """Return N from the one line `name = N` of a bench's output.
@@ -71,7 +97,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         for top, figure in BENCHES:
             program = model.build(folder, top)
-            figures[figure] = run_bench(["vvp", "-n", program.name], folder / f"{top}.log", figure,
+            settings = [f"+{key}={value}" for key, value in NOMINAL.items()]
+            figures[figure] = run_bench(["vvp", "-n", program.name, *settings], folder / f"{top}.log", figure,
                                         cwd=folder)
             print(f"logic: {top} gave {figure} = {figures[figure]}", file=sys.stderr)
     except (BlockError, OSError) as error:

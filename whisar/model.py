@@ -11,13 +11,18 @@ from whisar.linearity import read_codes
 UNITS = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt"]
 SOURCES = ["rtl/sar_ctrl.sv", "model/whisar_model.sv"]
 
+# Every plusarg that the front-end model reads, none of which has a default
+SETTINGS = ["vdd", "vref", "vcm", "temp", *(f"c_{unit}_ff" for unit in UNITS), "c_parasitic_ff",
+            "c_hold_ff", "offset_lsb", "noise_lsb", "decision_ns", "seed"]
+
 
 def block_figures(context):
     """Run the block simulations that the model takes its settings from."""
     return {
         "weights": run_deck(context, "benches/cap_weights.sp", "cap_weights",
                             [f"c_{unit}_ff" for unit in UNITS]),
-        "offset": run_deck(context, "benches/offset.sp", "offset", ["offset_lsb"]),
+        "hold": run_deck(context, "benches/hold_cap.sp", "hold_cap", ["c_hold_ff"]),
+        "offset": run_deck(context, "benches/offset.sp", "offset", ["offset_lsb", "decision_ns"]),
         "noise": run_deck(context, "benches/noise.sp", "noise", ["noise_lsb", "alpha"]),
     }
 
@@ -41,12 +46,26 @@ def settings(blocks, vdd, temp, seed):
     noise_lsb = blocks["noise"]["noise_lsb"]
     if noise_lsb < 0:
         raise BlockError(f"noise_lsb = {noise_lsb:g} is negative")
+    c_hold = blocks["hold"]["c_hold_ff"]
+    if c_hold <= 0:
+        raise BlockError(f"c_hold_ff = {c_hold:g} is not positive")
+    decision_ns = blocks["offset"]["decision_ns"]
+    if decision_ns <= 0:
+        raise BlockError(f"decision_ns = {decision_ns:g} is not positive")
 
     values = {f"c_{unit}_ff": capacitance[unit] for unit in UNITS}
     values["c_parasitic_ff"] = c_array * (1 / alpha - 1)
+    values["c_hold_ff"] = c_hold
     values["offset_lsb"] = blocks["offset"]["offset_lsb"] - (256 * capacitance["b7"] / c_array - 128)
     values["noise_lsb"] = noise_lsb
+    values["decision_ns"] = decision_ns
     values["vdd"] = vdd
+
+    # Take vref and vcm from the supply
+    # The convert deck ties vref to vdd through 100 Ohm and vcm to vdd/2 through
+    # 1 kOhm, and neither resistor carries current once the plates settle.
+    values["vref"] = vdd
+    values["vcm"] = vdd / 2
     values["temp"] = temp
     values["seed"] = seed
     return values

@@ -10,7 +10,7 @@ from whisar.spectrum import SpectrumError, enob, sndr_db
 # Ramp from 2 LSB below code 0's edge to 2 LSB above full scale, 32 hits a code
 RAMP = {"mode": "ramp", "conversions": 8320, "start_lsb": -2, "stop_lsb": 258}
 
-# Coherent sine just below Nyquist, 0.27 dB below full scale
+# Coherent sine just below Nyquist, 0.276 dB below full scale
 SINE = {"mode": "sine", "conversions": 4096, "cycles": 2039, "amplitude_lsb": 124}
 
 

@@ -32,7 +32,7 @@ SOURCES = [
     "layout/cap_array.tcl",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
     "benches/reference.sp", "benches/reference_code.sp", "benches/step.sp",
-    "benches/cap_weights.sp", "benches/model_bench.sv", "benches/logic_bench.sv", "benches/reset_test.sv",
+    "benches/cap_weights.sp", "benches/hold_cap.sp", "benches/model_bench.sv", "benches/logic_bench.sv", "benches/reset_test.sv",
     "model/whisar_model.sv",
     "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/pending",
 ]

@@ -111,7 +111,7 @@ C {lab_pin.sym} 20 10 2 0 {name=l17 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 70 2 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 40 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 40 0 0 {name=l20 sig_type=std_logic lab=inp}
-T {Minp 10/1: 10 um2 a device for 0.4 LSB offset sigma; larger adds kickback} 110 30 0 0 0.16 0.16 {}
+T {Minp 10/1: 10 um2 a device keeps offset sigma under 0.5 LSB; larger adds kickback} 110 30 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 180 0 0 {name=Mtail
 L=0.5
 W=1
@@ -225,7 +225,7 @@ C {lab_pin.sym} 540 10 2 0 {name=l41 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 540 70 2 0 {name=l42 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 40 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 40 0 0 {name=l44 sig_type=std_logic lab=inn}
-T {Minn 10/1: 10 um2 a device for 0.4 LSB offset sigma; larger adds kickback} 630 30 0 0 0.16 0.16 {}
+T {Minn 10/1: 10 um2 a device keeps offset sigma under 0.5 LSB; larger adds kickback} 630 30 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -380 0 0 {name=Msp1
 L=0.15
 W=0.42

@@ -57,6 +57,30 @@ def kit_cells(netlist):
     return cells
 
 
+def view_slack(log):
+    """Return the setup and hold slack that timing.tcl printed for one view."""
+    figures = dict(FIGURE_LINE.findall(log.read_text()))
+    if set(figures) != {"setup", "hold"}:
+        fail(f"no slack figures in {log}")
+    slack = {}
+    for check, text in figures.items():
+        try:
+            value = float(text)
+        except ValueError:
+            fail(f"unreadable {check} slack {text} in {log}")
+        if not math.isfinite(value) or abs(value) > 1e4:
+            fail(f"{check} slack {text} in {log} is no path's slack")
+        slack[check] = value
+    return slack
+
+
+def keep_worse(slack, corner, figures):
+    """Fold one view's slack into the worst of its corner."""
+    for check, value in figures.items():
+        key = (check, corner)
+        slack[key] = min(value, slack.get(key, math.inf))
+
+
 def main():
     # Check the tools and the kit
     for tool in ("yosys", "openroad", "make"):
@@ -132,19 +156,9 @@ def main():
                        TIMING_SDC=f"{HERE}/sar_ctrl.sdc")
             run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
                  f"{HERE}/timing.tcl"], log, work, env)
-            figures = dict(FIGURE_LINE.findall(log.read_text()))
-            if set(figures) != {"setup", "hold"}:
-                fail(f"no slack figures in {log}")
-            for check, text in figures.items():
-                try:
-                    value = float(text)
-                except ValueError:
-                    fail(f"unreadable {check} slack {text} in {log}")
-                if not math.isfinite(value) or abs(value) > 1e4:
-                    fail(f"{check} slack {text} in {log} is no path's slack")
-                key = (check, corner)
-                slack[key] = min(value, slack.get(key, math.inf))
-            say(f"{view}: setup {figures['setup']} ns, hold {figures['hold']} ns, "
+            figures = view_slack(log)
+            keep_worse(slack, corner, figures)
+            say(f"{view}: setup {figures['setup']:.4f} ns, hold {figures['hold']:.4f} ns, "
                 f"paths in {log}")
 
     # Print the figures

@@ -46,6 +46,6 @@ set_output_delay -clock clk -max 2 [get_ports {data[*] done}]
 set_output_delay -clock clk -min 0 [get_ports {data[*] done}]
 set_load 0.005 [get_ports {data[*] done}]
 
-# Sign-off derate on cell delays
-set_timing_derate -early 0.95 -cell_delay
-set_timing_derate -late 1.05 -cell_delay
+# Sign-off derate of 5% on cell and net delays
+set_timing_derate -early 0.95 -cell_delay -net_delay
+set_timing_derate -late 1.05 -cell_delay -net_delay

@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes its capacitances, comparator offset and noise from block simulations at the same corner and mismatch sample, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -63,9 +63,79 @@ The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units
 
 The planted faults comparator_pair (caught by comparator_offset at 5.13 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.03 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures) and fault_layout_bit_line (caught by LVS of cap_array) ran in the same CI run and were caught. `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.41 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.11 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
 
+## Setting up
+
+You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy, and `signoff`. The plot scripts in `doc/` also need matplotlib, which nothing else imports. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+To run one conversion at the typical corner on a fresh machine:
+
+```
+bash .ci/install && make sim
+```
+
+To build every netlist, pass the tests and run every sign-off configuration:
+
+```
+bash .ci/install && make check
+```
+
+`make sim` converts one input, 127.5 LSB unless you set `SIM_INPUT` (in LSB), at tt on transistors and in the model, on one core unless you set `SIM_JOBS`. It takes about 2 minutes, leaves its logs in `build/sim/spec/convert`, prints every row that the convert bench feeds, and exits with an error when one of them is missed. The mismatch samples of codes_mismatch are left out. `make check` is the test command that CI runs. It runs the configurations in `signoff/` side by side, whisar.toml first, collects every exit status, and fails if any configuration fails. Each configuration's log is in `build/signoff_logs`, with the wall and CPU time of each in `times.tsv`.
+
+If you have ngspice and the kit but not signoff, `make decks` (which itself needs signoff) writes the convert bench as plain ngspice decks into `build/decks/tt`, `build/decks/ss_cold` and `build/decks/ff_hot`. Each folder holds `convert.sp` with its own copies of the corner's model header, the cell netlists that signoff gives the convert bench, the front-end and converter netlists, the timepoint source, and a `.spiceinit` with the simulator settings of CI. The kit is named by its absolute path in `header.spice`, so edit that file if your kit lies elsewhere. Set the input with `.param vin_lsb=127.5` in `convert.sp` (in LSB of vref/256). To run a deck, change to its folder, so that ngspice reads the `.spiceinit`, and run `ngspice -b convert.sp -o convert.log`. One conversion took 69 s on one core at tt and wrote the data bits, done and the plate voltages to `convert.dat`, the same table, byte for byte, as the convert bench of `make sim` (code 127 for 127.5 LSB, on the working tree of this commit).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells as schematics, and the generator of the capacitor array |
+| layout | the Magic script that draws the capacitor array, and `doc/plot_layout.py` draws its picture |
+| spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
+| rtl, flow | sar_ctrl, its synthesis to kit cells, and in flow/orfs its run through the stock OpenROAD flow |
+| model | the real-number model of the converter |
+| benches | the ngspice decks that signoff runs, the model bench, logic bench and reset test, and the generated timepoint source |
+| whisar | the command benches, the histogram, transition and spectrum code, measurement code for the decks, the netlist writer and the preflight check |
+| signoff | the sign-off configurations (whisar.toml and cap_array.toml), the locked limits and the pending list |
+| sweeps | configurations that serve `make crossings` (crossings.toml) and `make decks` (decks.toml); they include signoff/whisar.toml and are not sign-offs |
+| doc | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |
+| tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+
+## Benches
+
+Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vref through 100 Ω (the offset and reference benches also through 1 Ω), vcm through 1 kΩ, clk with 5 ns edges through 50 Ω, and vdd and vss through 1 Ω each, and holds rst_n low until 0.25 µs, a quarter period from either clock edge. The reference benches feed vref from the vdd source.
+
+| Bench | What it does | Prints |
+|---|---|---|
+| convert | a command: one conversion of vin_lsb on transistors, then the cap_weights, hold_cap, offset and noise decks and one conversion of the model with their figures, at the same corner and sample | code, code_error_lsb, the top plate's extremes (top_min_v, top_over_vdd_v), the hold node's and the bottom plates', model_code and model_gap_lsb |
+| model | a command: the cap_weights, hold_cap, offset and noise decks, then the model in Icarus on a ramp of 8320 conversions and a coherent sine of 4096 | dnl_lsb, inl_lsb, sndr_db, the codes where DNL and INL are worst, and the model's alpha, offset and noise |
+| logic | a command: the self-checking logic bench and the reset test, sar_ctrl's RTL around the model in Icarus with the kit's cell models | failures, unknown_outputs |
+| flow | a command: sar_ctrl through the stock OpenROAD flow on sky130hd, timed at two slow and two fast Liberty views with a 5% derate | route_violations and the setup and hold slack at each corner |
+| power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
+| offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial, with vref from vref_ohms (100 Ω unless a row sets 1 Ω) and the comparator loaded by sar_ctrl's kit-cell inputs | offset_lsb, repeat_delta_uv, and decision_ns, the delay from the strobe to the later output 1 LSB above the flip point |
+| step | conversions with start held high, or an idle time and a conversion, with an input step of nearly full scale from step_ohms at any point (direction, idle, step_delay_us after the first done), and restart = 1 or 2 for a reset or a falling start in mid-conversion | the extremes of the top plate, the hold node and every bottom plate against the rails over the whole run, tracking_error_lsb just before the F1 after the step, the code of the conversion that the step met (progress_code) and, with until_done = 1, the code of the new input |
+| reference | the offset bench's bisection with vdd and vref on one source, once with the source stepped by vref_step after F1 and once without | flip_shift_lsb, ratiometric_shift_lsb, shift_error_lsb, hold_follow |
+| reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step 0.25 µs after F1, in the MSB trial before its decision, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
+| noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
+| cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
+| hold_cap | the front end as just after F1, by one AC point at 1 MHz, inside the convert and model commands | c_hold_ff, the hold node's capacitance with its reference copy floating, and c_top_ff |
+| overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
+| reset_leakage | the top plate's off reset switch with the plate held at each bit trial's level, for the error budget (sweeps/crossings.toml only) | the current at each level in nA, leak_vcm_na and unsettled_na |
+| idle | the converter with start low for 14 µs, the clock running or stopped low or high after four periods (clock_stopped = 0, 1, 2; sweeps/crossings.toml only) | idle_vdd_na, idle_vref_na, idle_vcm_na and idle_power_nw, averaged from 6 µs to 14 µs |
+
+The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the solver's steps at 0.25 ns or less for 6 ns after every clock edge. Without it, the solver flips the kit cells' latches through a clock edge, as `doc/failures.rst` describes.
+
+## Sweeps outside CI
+
 The crossings of the specification's ranges, the mismatch sweep and a sweep of input steps over a whole conversion run outside CI, as `make crossings`, `make mismatch` and `make steps`, and `doc/crossings.rst` records them. `make steps` ran on commit d0e0642 and took 40.2 minutes and 261 CPU minutes on 8 cores. Every step after F1 left the conversion in progress at its right code, and the misses are steps from 10 kΩ later than the datasheet's latest step time. `make crossings` ran on commit 7d61247, before the MSB trial was moved to start just after F1, with the benches before they were shortened by a microsecond, and took 22.4 minutes and 67 CPU minutes on 8 cores. `make mismatch` ran on the circuit of commit 56d156d. Neither was run again on the present circuit.
 
-### Run time
+The configurations of these sweeps live in `sweeps/`, outside `signoff/`, because they are not sign-offs: `sweeps/crossings.toml` includes signoff/whisar.toml and adds two passive corners and the over-range bench for `make crossings`, and the reset leakage and idle benches that the error budget and the datasheet take figures from, and `sweeps/decks.toml` adds the deck writer of `make decks`. `make crossings` and `make mismatch` call `signoff sim` one run after another, and they judge its printout, because it exits with 0 when a bench without rows fails in ngspice.
+
+## Tool versions
+
+CI printed these versions at the start of the run that the results come from.
+
+VERSIONS_TABLE
+
+## Run time
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 4d55404, alone on the machine on 2026-12-25, took 94.7 s user and 1.4 s system. The same command on the circuit before the MSB trial moved to F1 (the sar_ctrl of commit ae5cae3), run right after it, took 82.8 s user, and on the day's earlier machine the circuit of commit 49616ef took 56.2 s, so this machine ran about 1.45 times slower than then and the new switch timing costs about 14% more solver time a conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time.
 
@@ -83,58 +153,3 @@ The CI run of commit 4d55404 took 1741 s of wall time (29.0 minutes) and 194 CPU
 | | installation, synthesis, layout and tests | | | about 1 |
 
 The rows of whisar.toml took 1379 s and its faults 340 s, run after the rows. signoff runs the step bench at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5. The 14 runs with the step after F1 cover two conversions each and cost 35 CPU minutes. On 2 cores this run would take about 100 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare at this machine's speed. Earlier runs of the project on this machine ran up to twice as fast or as slow from hour to hour (1079 s and 113 CPU minutes for commit 49616ef, 1841 s and 203 CPU minutes for afb6027 two hours before it).
-
-## Setting up
-
-You need the SKY130 kit (sky130A) under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy, and `signoff`. The plot scripts in `doc/` also need matplotlib, which nothing else imports. `signoff` is the project's sign-off tool and is needed for `make sim` and `make check`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-
-To run one conversion at the typical corner on a fresh machine:
-
-```
-bash .ci/install && make sim
-```
-
-To build every netlist, pass the tests and run the sign-off:
-
-```
-bash .ci/install && make check
-```
-
-`make sim SIM_INPUT=64.5` converts another input, in LSB, on transistors and in the model. It prints every row that the convert bench feeds, and exits with an error when one of them is missed. In a fresh clone on 2026-12-25 it converted 127.5 LSB to 127 and exited 0. `make check` is the test command that CI runs.
-
-## Layout of the project
-
-| Folder | Contents |
-|---|---|
-| xschem | leaf cells as schematics, and the generator of the capacitor array |
-| layout | the Magic script that draws the capacitor array, and `doc/plot_layout.py` draws its picture |
-| spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
-| rtl, flow | sar_ctrl, its synthesis to kit cells, and in flow/orfs its run through the stock OpenROAD flow |
-| model | the real-number model of the converter |
-| benches | the ngspice decks that signoff runs, the model bench, logic bench and reset test, and the generated timepoint source |
-| whisar | the command benches, the histogram, transition and spectrum code, measurement code for the decks, the netlist writer and the preflight check |
-| signoff | the sign-off configurations (whisar.toml, cap_array.toml, and crossings/ for `make crossings`), the locked limits and the pending list |
-| doc | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |
-| tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-
-## Benches
-
-Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vref through 100 Ω (the offset and reference benches also through 1 Ω), vcm through 1 kΩ, clk with 5 ns edges through 50 Ω, and vdd and vss through 1 Ω each, and holds rst_n low until 0.25 µs, a quarter period from either clock edge. The reference benches feed vref from the vdd source.
-
-| Bench | What it does | Prints |
-|---|---|---|
-| convert | a command: one conversion of vin_lsb on transistors, then the cap_weights, offset and noise decks and one conversion of the model with their figures, at the same corner and sample | code, code_error_lsb, the top plate's extremes (top_min_v, top_over_vdd_v), the hold node's and the bottom plates', model_code and model_gap_lsb |
-| model | a command: the cap_weights, offset and noise decks, then the model in Icarus on a ramp of 8320 conversions and a coherent sine of 4096 | dnl_lsb, inl_lsb, sndr_db, the codes where DNL and INL are worst, and the model's alpha, offset and noise |
-| logic | a command: the self-checking logic bench and the reset test, sar_ctrl's RTL around the model in Icarus with the kit's cell models | failures, unknown_outputs |
-| flow | a command: sar_ctrl through the stock OpenROAD flow on sky130hd, timed at two slow and two fast Liberty views with a 5% derate | route_violations and the setup and hold slack at each corner |
-| power | three conversions of a ramp, power over the last two | power_uw from vdd and vref, each share, and power_vcm_uw apart |
-| offset | bisects the flip point of the MSB decision on the front end with alter on vin, then repeats the first trial, with vref from vref_ohms (100 Ω unless a row sets 1 Ω) and the comparator loaded by sar_ctrl's kit-cell inputs | offset_lsb, repeat_delta_uv |
-| step | conversions with start held high, or an idle time and a conversion, with an input step of nearly full scale from step_ohms at any point (direction, idle, step_delay_us after the first done), and restart = 1 or 2 for a reset or a falling start in mid-conversion | the extremes of the top plate, the hold node and every bottom plate against the rails over the whole run, tracking_error_lsb just before the F1 after the step, the code of the conversion that the step met (progress_code) and, with until_done = 1, the code of the new input |
-| reference | the offset bench's bisection with vdd and vref on one source, once with the source stepped by vref_step after F1 and once without | flip_shift_lsb, ratiometric_shift_lsb, shift_error_lsb, hold_follow |
-| reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step 0.25 µs after F1, in the MSB trial before its decision, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
-| noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
-| cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
-| overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
-| reset_leakage | the top plate's off reset switch with the plate held at each bit trial's level, for the error budget (signoff/crossings/crossings.toml only) | the current at each level in nA, leak_vcm_na and unsettled_na |
-
-The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the solver's steps at 0.25 ns or less for 6 ns after every clock edge. Without it, the solver flips the kit cells' latches through a clock edge, as `doc/failures.rst` describes.
