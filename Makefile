@@ -27,7 +27,7 @@ SIM_JOBS ?= 1
 SIM_OUT := $(BUILD)/sim
 sim: setup netlists layout
 	@echo "sim: one conversion of $(SIM_INPUT) LSB at tt, on transistors and in the model"
-	@echo "sim: about 2 minutes on one core; the logs grow in $(SIM_OUT)/spec/convert"
+	@echo "sim: about 1 to 2 minutes on one core; the logs grow in $(SIM_OUT)/spec/convert"
 	signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=$(SIM_INPUT) --samples 0 -j $(SIM_JOBS) --out $(SIM_OUT)
 
 # Run the unit tests
@@ -70,12 +70,14 @@ clean:
 $(BUILD)/spice/sar_ctrl.spice: rtl/sar_ctrl.sv flow/synth.sh flow/synth.ys whisar/kit_netlist.py
 	bash flow/synth.sh
 
-# Draw the capacitor array in Magic
+# Draw each block in Magic, one script a block
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 .PHONY: layout
-layout: $(BUILD)/layout/cap_array.gds
+layout: $(LAYOUTS)
 signoff: layout
-$(BUILD)/layout/cap_array.gds: layout/cap_array.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "error: $@ was not written"; exit 1; }

@@ -77,7 +77,7 @@ The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. Its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here, and the plots below were made from that earlier run. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -323,11 +323,11 @@ A reset restarts tracking in the same order as R0, in copies of the reset runs t
 
 .. figure:: step.png
 
-   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run above (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run of commit 4d55404 (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
 
 .. figure:: window.png
 
-   An input step from 50 mV below vss to 254.5 LSB from 50 Ω 0.25 µs after F1, on transistors at ff_hot, from the CI run above (``doc/plot_step.py`` with ``--after 1.5``). The conversion in progress holds its MSB trial with the top plate at 1.88 V, which the step leaves where it is. At R3, 1.25 µs after the step, it drops bit 7, as its input 50 mV below vss requires, and it reads 0.
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω 0.25 µs after F1, on transistors at ff_hot, from the CI run of commit 4d55404 (``doc/plot_step.py`` with ``--after 1.5``). The conversion in progress holds its MSB trial with the top plate at 1.88 V, which the step leaves where it is. At R3, 1.25 µs after the step, it drops bit 7, as its input 50 mV below vss requires, and it reads 0.
 
 Error budget
 ------------
@@ -347,7 +347,7 @@ The specification sets the unit near 20 fF, and at that size both the unit misma
 Plots
 -----
 
-Each plot is made by the script of the same name in ``doc/`` from the output of the CI run above (``build/signoff/whisar/spec`` of the clean clone).
+Each plot is made by the script of the same name in ``doc/`` from the output of the CI run of commit 4d55404 (``build/signoff/whisar/spec`` of its clean clone).
 
 .. figure:: linearity.png
 

@@ -369,8 +369,8 @@ The converter as signed off was reviewed from its netlists, benches and waveform
      - A stopped or slow clock is bounded only in the RTL
      - At ff_hot and 254.5 LSB the top plate drifts against the hold node by up to 55 uV/us in the MSB trial, so a clock stopped for about 60 us costs 0.5 LSB, while the datasheet says that the clock can stop.
      - minor
-     - Not fixed yet. The lowest clock and the longest stop are to be stated from a transistor run.
-     - Not built yet.
+     - The datasheet now says that a stopped clock within a conversion was run in the RTL only, and asks that the clock keep running during a conversion. The idle current with the clock stopped was measured at ff_hot. The lowest clock and longest stop within a conversion are not yet stated from a transistor run.
+     - The logic bench for the RTL, and the idle bench of sweeps/crossings.toml for the idle current, which is not in CI.
      - no
    * - 38
      - The array's pins fix the floorplan
@@ -383,43 +383,43 @@ The converter as signed off was reviewed from its netlists, benches and waveform
      - codes_mismatch's stated reason is false
      - It says that three samples at every corner would triple the longest bench, where they would add 12 runs to 54.
      - minor
-     - Not fixed yet.
+     - The row's reason now gives the cost: 12 more convert runs of about 1.6 CPU minutes each, about 20 CPU minutes that the budget does not hold beside the drawn blocks.
      - Read at review.
      - no
    * - 40
      - A sweep configuration lives under signoff/
      - signoff/crossings/crossings.toml sits there to stay out of ``make signoff``, and CI never runs it.
      - minor
-     - Not fixed yet.
-     - Read at review.
+     - The sweep configurations live in sweeps/ (crossings.toml and decks.toml), and the README says that they serve make crossings and make decks and are not sign-offs.
+     - make crossings and make decks, outside CI.
      - no
    * - 41
      - The flow's derate covers cell delays only
      - sar_ctrl.sdc derates with -cell_delay, while the rows say a 5% derate.
      - minor
-     - Not fixed yet.
-     - flow_* rows.
-     - no
+     - sar_ctrl.sdc derates net delays as well as cell delays, by 5% either way. The net delays here are about 1 ps, so the slacks moved by under 1 ps.
+     - flow_routing and the four flow slack rows.
+     - yes
    * - 42
      - The model falls back silently on missing settings
      - vref, vcm, the decision delay and the hold capacitance come from defaults in every CI run, and the logic bench uses every default.
      - moderate
-     - Not fixed yet.
-     - The model's own tests.
-     - no
+     - The model has no defaults: a missing setting ends the run with an error. The convert and model benches pass vref and vcm from the supply, and measure the hold node's capacitance (hold_cap deck) and the comparator's decision delay (offset deck) in the same run. The logic bench and reset test pass a NOMINAL set written in whisar/logic_bench.py. An unset SIGNOFF_SEED is an error, and an empty one takes the seed of the run's header.
+     - tests/test_model.py and tests/test_logic_bench.py, each setting dropped in turn, and every convert and model run.
+     - yes
    * - 43
      - Four checks have no test that fails when they break
      - The record-length check, the worst over nine plates, the worse of two Liberty views and the ngspice error scan can each be removed with every test passing.
      - minor
-     - Not fixed yet.
-     - pytest.
-     - no
+     - Each check has a test that fails when it is removed, with unequal values in both orders where a worst is picked: the record length (a bench that writes one code too few), the nine plates (the extreme on b7, then on bt), the two Liberty views (first worse, then second) and the error scan (a real ngspice deck that exits 0 after an error line).
+     - tests/test_model.py, tests/test_posts.py, tests/test_flow_run.py and tests/test_blocks.py.
+     - yes
    * - 44
      - make sim runs four conversions
      - It says one, but runs the codes_mismatch samples too, 267 s of CPU and 4.5 silent minutes on one core.
      - minor
-     - Not fixed yet.
-     - make sim, tried as a new user would.
+     - make sim runs one conversion with --samples 0 on SIM_JOBS cores (1 unless set), and says how long it takes and where its logs grow.
+     - make sim.
      - no
    * - 45
      - A series input resistor alone cannot fix finding 33
@@ -446,9 +446,9 @@ The converter as signed off was reviewed from its netlists, benches and waveform
      - CI would pass 30 minutes once the drawn blocks' configurations land
      - ``make signoff`` runs configurations one after another, and six more at one to two minutes each would add about 12 minutes in series.
      - serious
-     - Not fixed yet.
-     - CI time in the README.
-     - no
+     - make signoff starts whisar.toml first and runs the other configurations beside it with whisar/signoff_all.py, which collects every exit status and records each configuration's wall and CPU time.
+     - CI time in the README, from build/signoff_logs/times.tsv.
+     - yes
    * - 49
      - Listing the drawn front end in place of its leaves breaks the decks
      - The model's cap_weights deck names cap_array, the decks include the hand-written front end, the noise deck probes hierarchical names that extraction flattens, and whisar_frontend's schematic holds ideal wire loads that LVS refuses.

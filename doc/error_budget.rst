@@ -19,10 +19,14 @@
      - 868
      - 959
      - 787
+   * - Hold node, mean (fF)
+     - 4769
+     - 5553
+     - 4059
    * - kT/C of top plate and hold node (LSB rms)
-     - 0.0060
-     - 0.0054
      - 0.0065
+     - 0.0058
+     - 0.0070
    * - Unit mismatch: DNL sigma at the MSB transition (LSB)
      - 0.025
      - 0.025

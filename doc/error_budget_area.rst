@@ -12,19 +12,19 @@
      - 0.235
      - 0.038
      - 0.019
-     - 0.0090
+     - 0.0097
    * - 3 (drawn)
      - 0.157
      - 0.025
      - 0.013
-     - 0.0060
+     - 0.0065
    * - 4
      - 0.118
      - 0.019
      - 0.009
-     - 0.0045
+     - 0.0048
    * - 6
      - 0.078
      - 0.013
      - 0.006
-     - 0.0030
+     - 0.0032

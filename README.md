@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit 4d55404 on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
+The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. That commit measures the model's hold capacitance and decision delay in each run and derates the flow's net delays, and its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -79,9 +79,9 @@ To build every netlist, pass the tests and run every sign-off configuration:
 bash .ci/install && make check
 ```
 
-`make sim` converts one input, 127.5 LSB unless you set `SIM_INPUT` (in LSB), at tt on transistors and in the model, on one core unless you set `SIM_JOBS`. It takes about 2 minutes, leaves its logs in `build/sim/spec/convert`, prints every row that the convert bench feeds, and exits with an error when one of them is missed. The mismatch samples of codes_mismatch are left out. `make check` is the test command that CI runs. It runs the configurations in `signoff/` side by side, whisar.toml first, collects every exit status, and fails if any configuration fails. Each configuration's log is in `build/signoff_logs`, with the wall and CPU time of each in `times.tsv`.
+`make sim` converts one input, 127.5 LSB unless you set `SIM_INPUT` (in LSB), at tt on transistors and in the model, on one core unless you set `SIM_JOBS`. It took 66 s in the clean clone of commit df182cf, where it converted 127.5 LSB to 127 and exited 0, and it leaves its logs in `build/sim/spec/convert`, prints every row that the convert bench feeds, and exits with an error when one of them is missed. The mismatch samples of codes_mismatch are left out. `make check` is the test command that CI runs. It runs the configurations in `signoff/` side by side, whisar.toml first, collects every exit status, and fails if any configuration fails. Each configuration's log is in `build/signoff_logs`, with the wall and CPU time of each in `times.tsv`.
 
-If you have ngspice and the kit but not signoff, `make decks` (which itself needs signoff) writes the convert bench as plain ngspice decks into `build/decks/tt`, `build/decks/ss_cold` and `build/decks/ff_hot`. Each folder holds `convert.sp` with its own copies of the corner's model header, the cell netlists that signoff gives the convert bench, the front-end and converter netlists, the timepoint source, and a `.spiceinit` with the simulator settings of CI. The kit is named by its absolute path in `header.spice`, so edit that file if your kit lies elsewhere. Set the input with `.param vin_lsb=127.5` in `convert.sp` (in LSB of vref/256). To run a deck, change to its folder, so that ngspice reads the `.spiceinit`, and run `ngspice -b convert.sp -o convert.log`. One conversion took 69 s on one core at tt and wrote the data bits, done and the plate voltages to `convert.dat`, the same table, byte for byte, as the convert bench of `make sim` (code 127 for 127.5 LSB, on the working tree of this commit).
+If you have ngspice and the kit but not signoff, `make decks` (which itself needs signoff) writes the convert bench as plain ngspice decks into `build/decks/tt`, `build/decks/ss_cold` and `build/decks/ff_hot`. Each folder holds `convert.sp` with its own copies of the corner's model header, the cell netlists that signoff gives the convert bench, the front-end and converter netlists, the timepoint source, and a `.spiceinit` with the simulator settings of CI. The kit is named by its absolute path in `header.spice`, so edit that file if your kit lies elsewhere. Set the input with `.param vin_lsb=127.5` in `convert.sp` (in LSB of vref/256). To run a deck, change to its folder, so that ngspice reads the `.spiceinit`, and run `ngspice -b convert.sp -o convert.log`. In the clean clone of commit df182cf, the deck at tt took 65 s on one core and wrote the data bits, done and the plate voltages to `convert.dat`, the same table, byte for byte, as the convert bench of `make sim` there (code 127 for 127.5 LSB).
 
 ## Layout of the project
 
@@ -131,25 +131,44 @@ The configurations of these sweeps live in `sweeps/`, outside `signoff/`, becaus
 
 ## Tool versions
 
-CI printed these versions at the start of the run that the results come from.
+`.ci/run` prints the versions of the tools that it uses. The clean run of commit df182cf printed these.
 
-VERSIONS_TABLE
+| Tool | Version |
+|---|---|
+| signoff | 1.6c |
+| ngspice | ngspice-45 |
+| xschem | 3.4.7 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| Yosys | 0.69+post (v0.69) |
+| Icarus Verilog | 13.0 (stable) |
+| OpenROAD | 26Q2 |
+| Python | 3.11.7 |
+| sky130A | built by open_pdks 1.0.493 |
 
 ## Run time
 
-One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` in the clean clone of commit 4d55404, alone on the machine on 2026-12-25, took 94.7 s user and 1.4 s system. The same command on the circuit before the MSB trial moved to F1 (the sar_ctrl of commit ae5cae3), run right after it, took 82.8 s user, and on the day's earlier machine the circuit of commit 49616ef took 56.2 s, so this machine ran about 1.45 times slower than then and the new switch timing costs about 14% more solver time a conversion. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time.
+`.ci/run` in a fresh clone of commit df182cf, with shared/ beside it and an empty HOME, ended SIGNOFF PASS on both configurations with signoff/pending empty in 1613 s (26.9 minutes) of wall time and 174 CPU minutes (10266 s user and 159 s system, from `/usr/bin/time -v` around `.ci/run`), on this machine's 8 cores on 2026-12-25. For part of that run three single-threaded layout jobs (Magic, Netgen and short ngspice runs) shared the machine. `make signoff` ran the two configurations side by side, and `build/signoff_logs/times.tsv` gave each one's share:
 
-The CI run of commit 4d55404 took 1741 s of wall time (29.0 minutes) and 194 CPU minutes (11470 s user and 171 s system, from `/usr/bin/time -v` around `.ci/run`) on this machine's 8 cores, with an empty HOME. Both sit just inside the budget of 30 minutes and 200 CPU minutes. The commits after 4d55404 change documents, plots and one row's description only. `.ci/run` in a fresh clone of commit 2bd33ca, with shared/ beside it and an empty HOME, ended the same way, SIGNOFF PASS on both configurations with signoff/pending empty, in 1581 s (26.4 minutes) and 173 CPU minutes (10203 s user and 160 s system), the rows of whisar.toml in 1222 s and its faults in 340 s. The run of commit 71a70b8, whose further changes are the datasheet's record of resets, falling starts and supply steps in each phase, the failure notes and the array's picture, ended the same way in 1435 s (23.9 minutes) and 155 CPU minutes (9174 s user and 144 s system). This sentence is the only change after it. From the times of each run folder's files in that run:
+| Configuration | Wall time | CPU minutes |
+|---|---|---|
+| whisar.toml: 34 rows in 1282 s, then 3 planted faults in 319 s | 1601 s | 173 |
+| cap_array.toml: DRC, LVS, extraction, bit_weights at three corners and its fault | 13 s | 0.5 |
+| installation, netlists, synthesis, layout and tests, before `make signoff` | about 12 s | about 1 |
 
-| Configuration | Work | Runs | Wall time a run | CPU minutes |
-|---|---|---|---|---|
-| whisar.toml | convert: conversion, block decks and model | 54 | 102 s mean, 118 s at most | 92 |
-| whisar.toml | step: input steps from 50 Ω and 10 kΩ | 31 | 121 s mean, 165 s at most | 62 |
-| whisar.toml | model: block decks, ramp and sine | 30 | 23 s | 11 |
-| whisar.toml | power | 1 | 198 s | 3 |
-| whisar.toml | reference_code, reference, offset, noise, flow, logic | 55 | 1 s to 80 s | 8 |
-| whisar.toml | planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 340 s in all | about 22 |
-| cap_array.toml | DRC, LVS, extraction, bit_weights at three corners and its fault | | about 15 s | under 1 |
-| | installation, synthesis, layout and tests | | | about 1 |
+Within whisar.toml, from the times of each run folder's files in that run:
 
-The rows of whisar.toml took 1379 s and its faults 340 s, run after the rows. signoff runs the step bench at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5. The 14 runs with the step after F1 cover two conversions each and cost 35 CPU minutes. On 2 cores this run would take about 100 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare at this machine's speed. Earlier runs of the project on this machine ran up to twice as fast or as slow from hour to hour (1079 s and 113 CPU minutes for commit 49616ef, 1841 s and 203 CPU minutes for afb6027 two hours before it).
+| Bench | Runs | Wall time a run | CPU minutes |
+|---|---|---|---|
+| convert: conversion, block decks and model | 54 | 87 s mean, 99 s at most | 78 |
+| step: input steps from 50 Ω and 10 kΩ | 31 | 118 s mean, 164 s at most | 61 |
+| model: block decks, ramp and sine | 30 | 22 s | 11 |
+| offset | 36 | 7 s | 4 |
+| power | 1 | 193 s | 3 |
+| reference_code, reference, noise, flow, logic | 19 | 1 s to 75 s | 5 |
+| planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 319 s in all | about 20 |
+
+One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread (94.7 s user for `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1`, alone on the machine in a clean clone of commit 4d55404, whose convert bench is the same). The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time. The step bench runs at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5.
+
+On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean runs of commits 4d55404, 2bd33ca and 71a70b8, whose circuit and benches were the same as here, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
