@@ -5,7 +5,7 @@
 + gnd8 gnd7 gnd6 gnd5 gnd4 gnd3 gnd2 gnd1 gnd0 tp_on tp_on_b cmp_clk above above_b
 + wp7=19 wn6=1 wn5=1 wn4=0.5 wnmin=0.42
 * The hold node copies bit 7's vref switch and the other bits' ground
-* switches, so those widths are parameters here and reach both.
+* switches, whose widths the drawn cap_hold fixes.
 
 * Input resistor
 * It slows a full-scale input step to what the reset paths carry with the top
@@ -44,7 +44,9 @@ xreset_hold hold vcm tp_on tp_on_b vdd vss tp_switch
 * Hold node, matched to the top plate: its capacitance to the array's, and its
 * plates' paths to those of the array in the MSB trial, bit 7 at vref and the
 * rest at ground
-xhold hold vref tp_on_b vdd vss cap_hold wref={wp7} wgnd={wn6+wn5+wn4+5*wnmin}
+* The drawn cap_hold fixes its copies of those paths at wp7 = 19 um and at
+* wn6 + wn5 + wn4 + 5 wnmin = 4.6 um, so a change to either needs it redrawn.
+xhold hold vref tp_on_b vdd vss cap_hold
 xhold_fixed hold vss cap_top
 
 * Comparator

@@ -29,12 +29,16 @@ SOURCES = [
     "rtl/sar_ctrl.sv",
     "flow/synth.sh", "flow/synth.ys",
     "spice/whisar_frontend.spice", "spice/whisar_adc.spice",
-    "layout/cap_array.tcl",
+    "layout/cap_array.tcl", "layout/comparator.tcl", "layout/tp_switch.tcl", "layout/cap_hold.tcl",
+    "layout/cap_top.tcl",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
     "benches/reference.sp", "benches/reference_code.sp", "benches/step.sp",
     "benches/cap_weights.sp", "benches/hold_cap.sp", "benches/model_bench.sv", "benches/logic_bench.sv", "benches/reset_test.sv",
     "model/whisar_model.sv",
-    "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/pending",
+    "benches/comparator_flip.sp", "benches/tp_switch_step.sp", "benches/cap_hold_value.sp",
+    "benches/cap_top_value.sp",
+    "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/comparator.toml",
+    "signoff/tp_switch.toml", "signoff/cap_hold.toml", "signoff/cap_top.toml", "signoff/pending",
 ]
 
 
