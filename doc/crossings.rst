@@ -1,9 +1,9 @@
 Crossings and mismatch sweep
 ============================
 
-The locked corners pair slow transistors with a low supply, cold and high resistance and capacitance (ss_cold), and fast transistors with a high supply, heat and low resistance and capacitance (ff_hot). The crossings swap one of these pairings at a time, so a design that depends on the pairing shows there. The mismatch sweep converts the specification's 16 inputs with three fixed-seed mismatch samples at ss_cold and ff_hot, where CI runs the whole converter with mismatch at tt alone. Neither runs in CI. You run them with make, and the figures below come from the runs named above each table.
+The locked corners pair slow transistors with a low supply, cold and high resistance and capacitance (ss_cold), and fast transistors with a high supply, heat and low resistance and capacitance (ff_hot). The crossings swap one of these pairings at a time, so a design that depends on the pairing shows there. The mismatch sweep converts the specification's 16 inputs with three fixed-seed mismatch samples at ss_cold and ff_hot, where CI runs the whole converter with mismatch at tt alone, and ``make mismatch MISMATCH_INPUTS=127.5,128.5`` runs the MSB-transition inputs alone. Neither runs in CI. You run them with make, and the figures below come from the runs named above each table.
 
-In every run the capacitor array is the drawn layout, extracted by Magic with capacitance only. The other blocks are schematics, and the routes outside the array are the estimated wire loads of the front end. signoff prints "met on the schematic" for that reason.
+In the runs of commit 49131f3 the capacitor array, the comparator, the reset switches, the hold capacitor and the fixed capacitors are the drawn layouts, extracted by Magic with capacitance only. The bottom-plate switches are schematics, and the routes between the blocks are the estimated wire loads of the front end. signoff prints "met on the schematic" for that reason. In the earlier runs named below, only the array was drawn.
 
 Running the sweeps
 ------------------
@@ -47,7 +47,7 @@ A target fails only when a run cannot give its figures: ``signoff sim`` cannot r
 Crossings
 ---------
 
-The crossings and the mismatch sweep below ran before the MSB trial was moved to start just after F1 (commit d0e0642), on the circuit of the commits named above each table, and were not run again. Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``sweeps/crossings.toml``, which includes the sign-off configuration and adds two corners and the over-range and reset leakage benches. It serves ``make crossings`` and is not a sign-off, so it lives outside ``signoff``, every configuration of which CI signs off whole. The runs below were made when it was ``signoff/crossings/crossings.toml``, with the same contents.
+The crossings below ran on commit 49131f3, with the present switch timing and the blocks drawn. Every crossing runs the offset bench without mismatch with vref from 1 Ohm and from 100 Ohm, the noise bench, the convert bench at 1.5, 127.5, 128.5 and 254.5 LSB, and the step bench from 50 Ohm, up and down, at R0 and while the converter idles, stopped just after the F1 that follows the step. Those step runs print no code, so the sweep leaves step_code unmeasured on purpose. The supply crossings reuse the locked corners at the other supply. The passive crossings take corners of their own from ``sweeps/crossings.toml``, which includes the sign-off configuration and adds two corners and the over-range and reset leakage benches. It serves ``make crossings`` and is not a sign-off, so it lives outside ``signoff``, every configuration of which CI signs off whole. It also holds the reset leakage and idle benches, which ``make crossings`` does not run.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ Conversions
 
 The code error is the code minus the floor of the input. The specification allows ±2 LSB at every corner. ``signoff sim`` also prints codes_typical (±1 LSB) at the crossings, because ``--corner`` takes the place of the row's own corners. The top plate must stay between 0 V and vdd. Top over vdd is its highest excess over the supply, so a negative figure is inside the rail. The plate columns give the lowest bottom plate and the highest bottom plate's excess over vdd, which no row bounds.
 
-Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/convert.txt``).
+Made by ``make crossings`` on 2026-12-25 at commit 49131f3 (``build/crossings/CROSSING/convert.txt``), in 13.6 minutes and 40 CPU minutes with ``SWEEP_JOBS=5`` on 8 cores, beside the MSB-input mismatch run below.
 
 .. list-table::
    :header-rows: 1
@@ -107,140 +107,139 @@ Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CR
      - 1.5
      - 1
      - 0
-     - 0.972
-     - -0.126
-     - -0.253
+     - 0.973
+     - -0.127
+     - -0.258
      - 0.025
    * -
      - 127.5
      - 127
      - 0
-     - 0.559
-     - -0.833
-     - -0.270
-     - 0.087
+     - 0.560
+     - -0.835
+     - -0.276
+     - 0.088
    * -
      - 128.5
      - 128
      - 0
      - 0.980
-     - -0.554
-     - -0.173
+     - -0.555
+     - -0.163
      - 0.102
    * -
      - 254.5
      - 254
      - 0
-     - 0.136
-     - -0.961
-     - -0.046
-     - 0.101
+     - 0.138
+     - -0.963
+     - -0.048
+     - 0.102
    * - ff_hot_1v62
      - 1.5
      - 1
      - 0
      - 0.790
-     - -0.101
-     - -0.367
-     - 0.031
+     - -0.104
+     - -0.378
+     - 0.032
    * -
      - 127.5
      - 127
      - 0
-     - 0.381
-     - -0.697
-     - -0.371
-     - 0.081
+     - 0.369
+     - -0.707
+     - -0.381
+     - 0.080
    * -
      - 128.5
      - 128
      - 0
      - 0.798
-     - -0.456
-     - -0.137
+     - -0.457
+     - -0.145
      - 0.086
    * -
      - 254.5
      - 254
      - 0
-     - 0.123
-     - -0.780
-     - -0.040
-     - 0.086
+     - 0.124
+     - -0.784
+     - -0.044
+     - 0.087
    * - ff_rc_high
      - 1.5
      - 1
      - 0
-     - 0.964
-     - -0.111
-     - -0.359
-     - 0.036
+     - 0.965
+     - -0.112
+     - -0.358
+     - 0.038
    * -
      - 127.5
      - 127
      - 0
      - 0.558
-     - -0.860
-     - -0.368
+     - -0.858
+     - -0.367
      - 0.092
    * -
      - 128.5
      - 128
      - 0
      - 0.975
-     - -0.549
-     - -0.194
+     - -0.550
+     - -0.192
      - 0.117
    * -
      - 254.5
      - 254
      - 0
-     - 0.136
-     - -0.954
-     - -0.046
+     - 0.138
+     - -0.958
+     - -0.047
      - 0.117
    * - ss_rc_low
      - 1.5
      - 1
      - 0
-     - 0.795
-     - -0.115
-     - -0.268
+     - 0.796
+     - -0.118
+     - -0.265
      - 0.021
    * -
      - 127.5
      - 127
      - 0
-     - 0.443
-     - -0.683
-     - -0.279
+     - 0.449
+     - -0.685
+     - -0.276
      - 0.067
    * -
      - 128.5
      - 128
      - 0
-     - 0.797
-     - -0.460
+     - 0.799
+     - -0.461
      - -0.194
      - 0.063
    * -
      - 254.5
      - 254
      - 0
-     - 0.122
-     - -0.788
-     - -0.044
+     - 0.125
+     - -0.789
+     - -0.042
      - 0.068
 
-
-Every code is right, the model reads the same code in every run, and the top plate stays at least 0.10 V inside vdd and 0.12 V above ground at every crossing. The bottom plates leave the rails for about a nanosecond at a switching edge: a plate held at ground dips to -0.37 V when the dropped MSB falls (127.5 LSB at ff_hot at 1.62 V), and a plate held at vref rises up to 0.12 V above vdd for about 3 ns when the next bit is set and lifts the top plate (254.5 LSB at ff_rc_high). No row bounds the bottom plates, and ``doc/failures.rst`` explains why.
+Every code is right, the model reads the same code in every run, and the top plate stays at least 0.104 V inside vdd (ff_hot_1v62, 1.5 LSB) and 0.124 V above ground (ff_hot_1v62, 254.5 LSB) at every crossing. The bottom plates leave the rails for about a nanosecond at a switching edge: a plate held at ground dips to -0.38 V when the dropped MSB falls (127.5 LSB at ff_hot_1v62), and a plate held at vref rises up to 0.12 V above vdd for a few nanoseconds when the next bit is set and lifts the top plate (254.5 LSB at ff_rc_high). No row bounds the bottom plates, and ``doc/failures.rst`` explains why.
 
 Comparator
 ~~~~~~~~~~
 
 The flip point is taken without mismatch and must lie within ±0.2 LSB (offset_systematic). The noise is the estimate from ``.noise`` and must stay under 0.25 LSB rms (comparator_noise). alpha is the share of the top plate's capacitance that the array holds, measured by the noise bench.
 
-Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/offset.txt`` and ``noise.txt``).
+Made by ``make crossings`` on 2026-12-25 at commit 49131f3 (``build/crossings/CROSSING/offset.txt`` and ``noise.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -251,35 +250,34 @@ Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CR
      - Noise (LSB rms)
      - alpha
    * - ss_cold_1v98
-     - -0.039
-     - -0.070
-     - 0.030
-     - 0.869
+     - -0.086
+     - -0.133
+     - 0.026
+     - 0.867
    * - ff_hot_1v62
-     - 0.023
-     - -0.039
-     - 0.056
-     - 0.853
-   * - ff_rc_high
-     - 0.023
-     - -0.008
-     - 0.052
-     - 0.869
-   * - ss_rc_low
      - -0.023
+     - -0.086
+     - 0.049
+     - 0.851
+   * - ff_rc_high
+     - -0.023
+     - -0.086
+     - 0.046
+     - 0.867
+   * - ss_rc_low
      - -0.055
-     - 0.031
-     - 0.853
+     - -0.102
+     - 0.016
+     - 0.851
 
-
-Every flip point and every noise figure is met, with vref from either source. The flip points with vref from 1 Ohm and from 100 Ohm differ by 0.06 LSB at most, so the hold node's reference copy moves with the strobe's kickback as vref does. An earlier run of these crossings, with the hold node's capacitor behind one NMOS, put the flip point at -0.34 LSB at ss_rc_low, a miss that ``doc/failures.rst`` records with its fix.
+Every flip point and every noise figure is met, with vref from either source. The worst flip point is -0.133 LSB (ss_cold_1v98, vref from 100 Ohm), against ±0.2 LSB. With the comparator, the reset switches and the hold capacitor drawn, every flip point moved by about -0.05 LSB from the run on the schematics (commit 7d61247, where they lay between -0.09 and +0.05 LSB). The flip points with vref from 1 Ohm and from 100 Ohm differ by 0.063 LSB at most, so the hold node's reference copy moves with the strobe's kickback as vref does. An earlier run of these crossings, with the hold node's capacitor behind one NMOS, put the flip point at -0.34 LSB at ss_rc_low, a miss that ``doc/failures.rst`` records with its fix.
 
 Input steps
 ~~~~~~~~~~~
 
 The step bench steps the input from 50 Ohm by nearly the full range, up from 50 mV below vss to 254.5 LSB and down from 50 mV above vref to 1.5 LSB, at R0 of the second conversion (the step comes in the bit trials of the first) and while the converter idles with start low. The figures are the extremes over the whole run, against the local vss and vdd. ``signoff sim`` also runs step_latest's delay of 0.2 us at every point, which only the upward step at R0 uses, and those runs are left out of the table.
 
-Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CROSSING/step.txt``).
+Made by ``make crossings`` on 2026-12-25 at commit 49131f3 (``build/crossings/CROSSING/step.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -294,125 +292,124 @@ Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/CR
    * - ss_cold_1v98
      - at R0
      - down
-     - 0.082
-     - -0.972
-     - 0.781
-     - -0.986
+     - 0.084
+     - -0.127
+     - 0.782
+     - -0.987
    * -
      - at R0
      - up
-     - 0.975
-     - -0.073
+     - 0.138
+     - -0.074
      - 0.983
-     - -0.835
+     - -0.838
    * -
      - while idle
      - down
-     - 0.702
-     - -0.988
-     - 0.781
+     - 0.711
+     - -0.128
+     - 0.782
      - -0.987
    * -
      - while idle
      - up
-     - 0.988
-     - -0.472
+     - 0.138
+     - -0.482
      - 0.989
-     - -0.837
+     - -0.838
    * - ff_hot_1v62
      - at R0
      - down
-     - 0.072
-     - -0.789
-     - 0.629
-     - -0.806
+     - 0.074
+     - -0.104
+     - 0.631
+     - -0.807
    * -
      - at R0
      - up
-     - 0.797
-     - -0.050
+     - 0.125
+     - -0.054
      - 0.801
      - -0.659
    * -
      - while idle
      - down
-     - 0.522
-     - -0.808
-     - 0.629
+     - 0.532
+     - -0.104
+     - 0.632
      - -0.808
    * -
      - while idle
      - up
-     - 0.807
-     - -0.394
+     - 0.125
+     - -0.405
      - 0.808
-     - -0.657
+     - -0.660
    * - ff_rc_high
      - at R0
      - down
-     - 0.083
-     - -0.965
-     - 0.784
-     - -0.982
+     - 0.084
+     - -0.112
+     - 0.786
+     - -0.985
    * -
      - at R0
      - up
-     - 0.974
-     - -0.058
+     - 0.139
+     - -0.059
      - 0.981
-     - -0.788
+     - -0.792
    * -
      - while idle
      - down
-     - 0.703
-     - -0.986
-     - 0.786
+     - 0.712
+     - -0.112
+     - 0.787
      - -0.986
    * -
      - while idle
      - up
-     - 0.986
-     - -0.643
-     - 0.987
-     - -0.793
+     - 0.139
+     - -0.654
+     - 0.988
+     - -0.794
    * - ss_rc_low
      - at R0
      - down
-     - 0.071
-     - -0.796
-     - 0.636
+     - 0.074
+     - -0.121
+     - 0.641
      - -0.808
    * -
      - at R0
      - up
-     - 0.798
-     - -0.065
+     - 0.125
+     - -0.067
      - 0.803
-     - -0.768
+     - -0.770
    * -
      - while idle
      - down
-     - 0.528
-     - -0.809
-     - 0.637
+     - 0.535
+     - -0.121
+     - 0.639
      - -0.808
    * -
      - while idle
      - up
-     - 0.808
-     - -0.239
+     - 0.125
+     - -0.244
      - 0.809
-     - -0.769
+     - -0.770
 
-
-Both nodes stay inside the rails at every crossing. The extremes of the runs at R0 come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. After the step the top plate stays at least 0.239 V under vdd (ss_rc_low, the step up at R0) and 0.522 V above vss (ff_hot at 1.62 V, the step down while idle), read in the runs' ``step.dat``.
+Both nodes stay inside the rails at every crossing. The extremes of the runs at R0 come at the MSB trial of the conversion before the step, whose input lies 50 mV outside the range. From the step to the F1 after it, the top plate stays at least 0.243 V under vdd (ss_rc_low, the step up at R0) and 0.532 V above vss (ff_hot_1v62, the step down at R0), read in the runs' ``step.dat``. Over the whole run the lowest top plate is 0.074 V (ff_hot_1v62, the step down at R0, at the MSB trial of the over-range conversion before the step) and the highest 0.054 V under vdd (ff_hot_1v62, the step up at R0).
 
 Over-range input
 ----------------
 
 The overrange bench (``benches/overrange.sp``) converts twice at tt. The first conversion samples an input 50 mV below vss (``side`` = -1) or 50 mV above vref (``side`` = 1). At 9 us, in the bit trials of the first conversion, the source behind the 10 kOhm input resistor steps to ``next_lsb``, which the second conversion samples. The run stops just after the second done. ``whisar/overrange_post.py`` prints both codes, the second code's error and the top plate's extremes over both conversions. The first code must be 0 below the range and 255 above it, and the second must be right.
 
-Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/overrange.txt``), at tt with ``next_lsb`` = 127.5.
+Made by ``make crossings`` on 2026-12-25 at commit 49131f3 (``build/crossings/overrange.txt``), at tt with ``next_lsb`` = 127.5.
 
 .. list-table::
    :header-rows: 1
@@ -427,15 +424,14 @@ Made by ``make crossings`` on 2026-12-25 at commit 7d61247 (``build/crossings/ov
      - 0
      - 127
      - 0
-     - 0.450
-     - -0.057
+     - 0.456
+     - -0.060
    * - 50 mV above vref
      - 255
      - 127
      - 0
-     - 0.077
-     - -0.766
-
+     - 0.079
+     - -0.760
 
 The codes are right on both sides, the next conversion is unaffected, and the top plate stays inside the rails. An earlier run of this bench, with bit 7's PMOS at 38 um, took the top plate 28 mV above vdd below the range, a miss that ``doc/failures.rst`` records with its fix.
 
@@ -1513,7 +1509,47 @@ Mismatch sweep
 
 ``make mismatch`` converts the specification's 16 inputs at ss_cold and ff_hot, once without mismatch and with three fixed-seed mismatch samples of the whole converter (signoff's default seed). The codes must lie within ±2 LSB at these corners. The row codes_mismatch in CI runs 127.5 and 128.5 LSB the same way at tt.
 
-Made by ``make mismatch`` on 2026-12-25 (``build/mismatch/CORNER.txt``), on the circuit of commit 56d156d, before the reset switches gained their PMOS, the input its resistor and the hold node its reference copy. The sweep was not run again on the present circuit.
+The MSB-transition inputs were run again with the comparator, the reset switches and the hold and fixed capacitors drawn. Every code is exact, with and without mismatch.
+
+Made by ``make mismatch MISMATCH_INPUTS=127.5,128.5`` on 2026-12-25 at commit 49131f3 (``build/mismatch/CORNER.txt``), in 8.1 minutes and 21 CPU minutes with ``SWEEP_JOBS=3``, beside ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (LSB)
+     - Nominal
+     - Sample 1
+     - Sample 2
+     - Sample 3
+   * - ss_cold
+     - 127.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 128.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * - ff_hot
+     - 127.5
+     - +0
+     - +0
+     - +0
+     - +0
+   * -
+     - 128.5
+     - +0
+     - +0
+     - +0
+     - +0
+
+The whole sweep of 16 inputs below ran on the circuit of commit 56d156d, before the reset switches gained their PMOS, the input its resistor and the hold node its reference copy, with only the array drawn. It was not run again on the present circuit.
+
+Made by ``make mismatch`` on 2026-12-25 (``build/mismatch/CORNER.txt``), on the circuit of commit 56d156d.
 
 .. list-table::
    :header-rows: 1

@@ -365,13 +365,36 @@ Each plot is made by the script of the same name in ``doc/`` from the output of 
 
    Average power by source at tt (``doc/plot_power.py``).
 
+Drawn blocks
+------------
+
+Five blocks of the front end are drawn in Magic, each by a short script in ``layout/`` that places the kit's devices with its device generator and draws their wiring, and each is signed off alone by its own configuration in ``signoff/``: zero DRC errors in KLayout and Magic, an LVS match, and one row on the block alone, at the three corners, with a planted layout slip that the row catches. Every converter bench simulates their extraction, with capacitance only. The bottom-plate switches and the routes between the blocks are not drawn yet, and their estimated wire loads stay in ``spice/whisar_frontend.spice``.
+
+BLOCK_TABLE
+
 .. figure:: cap_array.png
 
-   The capacitor array as drawn in Magic, 111.5 µm x 99.9 µm: 16 x 16 units in common centroid inside a ring of dummy units (``doc/plot_layout.py`` from ``make layout``).
+   The capacitor array, 111.5 µm x 99.9 µm: 16 x 16 units in common centroid inside a ring of dummy units (``doc/plot_layout.py`` from ``make layout``).
+
+.. figure:: comparator.png
+
+   The comparator, 16.8 µm x 23.6 µm, inside its p-tap guard ring. Each input transistor is split into two halves in one row, in ABBA order between dummies tied to vss, with the tail on the axis. The latch, the precharge devices and the SR latch are drawn by one procedure for both sides, mirrored about that axis, and the cross-coupled nets run on track pairs with equal wiring.
+
+.. figure:: tp_switch.png
+
+   The reset switch, 8.7 µm x 9.2 µm: the half-width dummy, the reset NMOS and the restart PMOS in its own n-well, inside a p-tap guard ring, with every port on the west edge so that the copies on the top plate and the hold node mirror.
+
+.. figure:: cap_hold.png
+
+   The hold capacitor, 125.2 µm x 136.9 µm: 196 units of 2 x 6 µm, 98 on each plate in a checkerboard inside a dummy ring, with the hold node on met4 rails and a spine of the same widths and spacings as the array's top plate, and no shield below, so that its parasitic to the substrate tracks the top plate's. Its three switches sit in guard rings below the six decoupling capacitors.
+
+.. figure:: cap_top.png
+
+   The fixed capacitor, 19.9 µm x 19.4 µm: one 18 µm x 19 µm MIM contacted by a 1 µm met4 strip, with no other met4 or met5 over it. The same cell loads the top plate and the hold node.
 
 Integrating whisar
 ------------------
 
-Only the capacitor array is drawn. The switches, the comparator and the logic are schematics and kit cells with estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
+The capacitor array, the comparator, the reset switches, the hold capacitor and the fixed capacitors are drawn and extracted. The bottom-plate switches are schematics, the logic is kit cells, and the routes between the blocks are estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
 
 Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255 (the window rows), and the conversion after it reads right (``make crossings`` on the earlier switch timing, recorded in ``doc/crossings.rst``). You may switch the input at any point of a conversion. A step after F1 leaves the conversion in progress alone, and the next conversion reads the new input if the step comes no later than 0.2 µs after done from 10 kΩ. The plots need matplotlib, which only the scripts in ``doc/`` import.

@@ -171,3 +171,39 @@ The first runs of the reset leakage bench read about 1.6 pA/V of plate voltage a
 Cause: ngspice puts gmin, 1e-12 S by default, across every junction, which at ss_cold is more than the switch's whole leakage, and the trapezoidal rule rang on the ideal plate source's ramps.
 
 Fix: the bench sets gmin to 1e-18 S and integrates with Gear. The current then settled within 1e-11 nA inside each level, and at ss_cold it reads at the solver's floor of about 0.02 fA, so the leakage there is below 0.1 fA (the runs named under the error budget's table, on commit 4d55404).
+
+Comparator's inner drains coupled to the clock
+----------------------------------------------
+
+The first extraction of the drawn comparator gave 0.276 fF from clk to xn against 0.181 fF to xp, and 0.09 fF more on xn in all, about 0.12 LSB of flip point (``signoff extract signoff/comparator.toml comparator`` on the first draft of ``layout/comparator.tcl``). After the first fix, the tail still gave xn 1.006 fF against 0.954 fF on xp.
+
+Cause: the clock runs up the pair's axis, and above the pair row the inner drains (xn) faced it across open field. Then the xp riser ran between the xp drains and the outer source strips, while the xn drains faced the inner source strips directly, so the tail screened the two drains unequally.
+
+Fix: the pair's source strips run up beside the drains, so each drain has the other drain on one side and the tail on the other, and both risers run outside the outer source strips, 4.6 um from the axis, with a met2 jog to the precharge drain. The difference between xp and xn fell to 0.004 fF, and the flip point without mismatch to -0.012 LSB at tt, -0.009 LSB at ss_cold and -0.011 LSB at ff_hot (the flip_point row of ``signoff run signoff/comparator.toml``). On the schematic, 1 fF more on xp alone moves the flip point by 1.27 LSB, so the row's 0.1 LSB allows about 0.08 fF of imbalance.
+
+Fixed capacitor extracted 5% above its schematic
+-------------------------------------------------
+
+The first cap_top, drawn with the device generator's full contact coverage of the top plate, read 4.7% above the schematic's capacitor at tt, 4.2% at ss_cold and 5.3% at ff_hot (``signoff sim signoff/cap_top.toml cap_top_value`` at each corner).
+
+Cause: Magic's extraction for the kit counts met4 over met3 as wiring capacitance even where the capm lies between them, so a met4 sheet over the whole plate added 30.8 fF from cap to vss beside the MIM.
+
+Fix: the top plate's contacts and met4 are one strip about 1 um wide along the west edge. The cell now reads 0.57% to 0.73% above the schematic's capacitor. The array's units carry the same count on their met4 pads, about 1.3 fF a unit, which the extracted array's capacitances already hold.
+
+Hold capacitor sized for an estimated array parasitic
+-----------------------------------------------------
+
+Drawn like the array with the schematic's 198 units, the hold capacitor came out 1.65% above the extracted array's top plate at tt, 1.20% at ss_cold and 1.72% at ff_hot, inside the 2% of hold_value but with 0.28% to spare (``signoff sim signoff/cap_hold.toml cap_hold_value`` at each corner, on a copy with that layout).
+
+Cause: the 198 units were sized for the array's 5.08 pF of units plus about 150 fF of estimated top-plate parasitic. The extracted array carries 434 fF beyond its units (327 fF to its bit lines, 55 fF to vss and 51 fF to the substrate, from cap_weights), and the hold capacitor, drawn with the array's rails, stubs and spine, carries about 390 fF of its own.
+
+Fix: cap_hold has 196 units in a 14 x 14 checkerboard, 98 on each plate, which also gives both plates one centroid. Extracted, it is 0.76% above the array at tt, 0.31% at ss_cold and 0.85% at ff_hot (``signoff run signoff/cap_hold.toml``). A 192-unit layout read -1.36% at tt.
+
+Reset switch's first drawing failed DRC
+---------------------------------------
+
+Magic's DRC of the first tp_switch drawing reported 70 errors: gate leads 0.115 um from the device strips (met1.2), and met1 and contacts too close at the guard ring's corners (met1.5, licon.7). With those fixed, it reported 56 via.5a errors at the via landings on the 0.23 um strips.
+
+Cause: the leads started at the gate pad's near edge, the ring's tap contacts ran into its corners, and the landings carried too little metal around the vias.
+
+Fix: the leads start at the pad's far edge, the ring's met1 is 0.29 um wide with its tap contacts 0.205 um short of the corners, and each via landing carries 0.03 um more met1 and met2 along the strip. Magic and KLayout then report no error (``signoff run signoff/tp_switch.toml``).

@@ -23,7 +23,7 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-The capacitor array is drawn in Magic (`layout/cap_array.tcl`) as 16 × 16 units in common centroid inside a ring of dummies, and every converter bench simulates its extraction (capacitance only). The other blocks are schematics and kit cells with estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. That commit measures the model's hold capacitance and decision delay in each run and derates the flow's net delays, and its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
+Five blocks are drawn in Magic, each by its own script in `layout/`: the capacitor array (16 × 16 units in common centroid inside a ring of dummies), the comparator (input pair in common centroid between dummies, latch and SR latch mirrored, in a guard ring), the reset switch, the hold capacitor (whose units and wiring mirror the array's top plate) and the fixed top-plate capacitor. Each is signed off alone by its own configuration, and every converter bench simulates their extraction (capacitance only). The bottom-plate switches are schematics, the logic is kit cells, and the routes between the blocks are estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. That commit measures the model's hold capacitance and decision delay in each run and derates the flow's net delays, and its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
@@ -88,13 +88,13 @@ If you have ngspice and the kit but not signoff, `make decks` (which itself need
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as schematics, and the generator of the capacitor array |
-| layout | the Magic script that draws the capacitor array, and `doc/plot_layout.py` draws its picture |
+| layout | one Magic script for each drawn block (cap_array, comparator, tp_switch, cap_hold, cap_top), and `doc/plot_layout.py` draws their pictures |
 | spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
 | rtl, flow | sar_ctrl, its synthesis to kit cells, and in flow/orfs its run through the stock OpenROAD flow |
 | model | the real-number model of the converter |
 | benches | the ngspice decks that signoff runs, the model bench, logic bench and reset test, and the generated timepoint source |
 | whisar | the command benches, the histogram, transition and spectrum code, measurement code for the decks, the netlist writer and the preflight check |
-| signoff | the sign-off configurations (whisar.toml and cap_array.toml), the locked limits and the pending list |
+| signoff | the sign-off configurations (whisar.toml, and one for each drawn block: cap_array.toml, comparator.toml, tp_switch.toml, cap_hold.toml and cap_top.toml), the locked limits and the pending list |
 | sweeps | configurations that serve `make crossings` (crossings.toml) and `make decks` (decks.toml); they include signoff/whisar.toml and are not sign-offs |
 | doc | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
@@ -116,6 +116,10 @@ Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vr
 | reference_code | one conversion at tt with vdd and vref on one source stepped by vref_step 0.25 µs after F1, in the MSB trial before its decision, the input at the centre of the ratiometric code | code, ratiometric_code, code_error_lsb |
 | noise | .noise on the front end held at a decision, weighted by the measured integration time and divided by the alpha that the deck measures | noise_lsb, alpha |
 | cap_weights | the extracted array alone, by AC analysis (signoff/cap_array.toml) | each bit's capacitance and weight error, weight_error_lsb |
+| comparator_flip | the extracted comparator alone, each input on 6 pF behind 10 kΩ, bisecting the flip point in 14 runs of three strobes (signoff/comparator.toml) | flip_mv, flip_lsb |
+| tp_switch_step | the extracted reset switch alone on 6.2 pF, opened with 0.2 ns edges (signoff/tp_switch.toml) | step_mv, step_lsb |
+| cap_hold_value | the extracted hold capacitor alone in the MSB trial, by one AC point at 1 MHz, against 256 kit units and the array's wiring (signoff/cap_hold.toml) | c_hold_ff, c_array_ff, hold_error_pct |
+| cap_top_value | the extracted fixed capacitor against the kit's MIM of the same size, by one AC point at 1 MHz (signoff/cap_top.toml) | cap_ff, reference_ff, error_pct |
 | hold_cap | the front end as just after F1, by one AC point at 1 MHz, inside the convert and model commands | c_hold_ff, the hold node's capacitance with its reference copy floating, and c_top_ff |
 | overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
 | reset_leakage | the top plate's off reset switch with the plate held at each bit trial's level, for the error budget (sweeps/crossings.toml only) | the current at each level in nA, leak_vcm_na and unsettled_na |
@@ -125,7 +129,7 @@ The benches that run sar_ctrl include `benches/timepoints.inc`, which keeps the 
 
 ## Sweeps outside CI
 
-The crossings of the specification's ranges, the mismatch sweep and a sweep of input steps over a whole conversion run outside CI, as `make crossings`, `make mismatch` and `make steps`, and `doc/crossings.rst` records them. `make steps` ran on commit d0e0642 and took 40.2 minutes and 261 CPU minutes on 8 cores. Every step after F1 left the conversion in progress at its right code, and the misses are steps from 10 kΩ later than the datasheet's latest step time. `make crossings` ran on commit 7d61247, before the MSB trial was moved to start just after F1, with the benches before they were shortened by a microsecond, and took 22.4 minutes and 67 CPU minutes on 8 cores. `make mismatch` ran on the circuit of commit 56d156d. Neither was run again on the present circuit.
+The crossings of the specification's ranges, the mismatch sweep and a sweep of input steps over a whole conversion run outside CI, as `make crossings`, `make mismatch` and `make steps`, and `doc/crossings.rst` records them. `make steps` ran on commit d0e0642 and took 40.2 minutes and 261 CPU minutes on 8 cores. Every step after F1 left the conversion in progress at its right code, and the misses are steps from 10 kΩ later than the datasheet's latest step time. `make crossings` ran on commit 49131f3, with the comparator, the reset switches and the hold and fixed capacitors drawn and extracted, and took 13.6 minutes and 40 CPU minutes on 8 cores: every code was right, every flip point within ±0.2 LSB (the worst -0.133 LSB) and both nodes inside the rails at every crossing. `make mismatch` ran the MSB-transition inputs on the same commit, every code exact in 8 runs at each of ss_cold and ff_hot, in 8.1 minutes and 21 CPU minutes beside it. The whole mismatch sweep of 16 inputs last ran on the circuit of commit 56d156d.
 
 The configurations of these sweeps live in `sweeps/`, outside `signoff/`, because they are not sign-offs: `sweeps/crossings.toml` includes signoff/whisar.toml and adds two passive corners and the over-range bench for `make crossings`, and the reset leakage and idle benches that the error budget and the datasheet take figures from, and `sweeps/decks.toml` adds the deck writer of `make decks`. `make crossings` and `make mismatch` call `signoff sim` one run after another, and they judge its printout, because it exits with 0 when a bench without rows fails in ngspice.
 
