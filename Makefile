@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 YOSYS ?= yosys
 BUILD := build
-CELLS := cap_array bp_switch tp_switch cap_hold cap_top comparator
+CELLS := cap_array bp_bank tp_switch cap_hold cap_top comparator
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice) $(BUILD)/spice/sar_ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

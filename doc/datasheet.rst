@@ -370,7 +370,59 @@ Drawn blocks
 
 Five blocks of the front end are drawn in Magic, each by a short script in ``layout/`` that places the kit's devices with its device generator and draws their wiring, and each is signed off alone by its own configuration in ``signoff/``: zero DRC errors in KLayout and Magic, an LVS match, and one row on the block alone, at the three corners, with a planted layout slip that the row catches. Every converter bench simulates their extraction, with capacitance only. The bottom-plate switches and the routes between the blocks are not drawn yet, and their estimated wire loads stay in ``spice/whisar_frontend.spice``.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Row on the block alone
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Planted slip, caught at
+   * - cap_array
+     - 111.5 µm x 99.9 µm
+     - Largest bit-weight error, 30 samples
+     - 0.059 LSB, the largest of 30 samples at each corner (ff_hot)
+     -
+     -
+     - at most 0.25 LSB
+     - one b6 unit on the b5 bit line, caught by LVS
+   * - comparator
+     - 16.8 µm x 23.6 µm
+     - Flip point without mismatch, equal 6 pF sources
+     - -0.012 LSB
+     - -0.009 LSB
+     - -0.011 LSB
+     - ±0.1 LSB
+     - xp's drain track drawn full width: +0.60 to +0.85 LSB
+   * - tp_switch
+     - 8.7 µm x 9.2 µm
+     - Step left on 6.2 pF as it opens
+     - 0.056 LSB (0.34 mV)
+     - 0.047 LSB
+     - 0.069 LSB
+     - ±0.085 LSB
+     - dummy drawn at the reset NMOS's full width: 0.10 to 0.14 LSB
+   * - cap_hold
+     - 125.2 µm x 136.9 µm
+     - Capacitance in the MSB trial against the extracted array's top plate
+     - +0.76%
+     - +0.31%
+     - +0.85%
+     - ±2%
+     - top row of 14 units left off the hold node: -6.1% to -6.6%
+   * - cap_top
+     - 19.9 µm x 19.4 µm
+     - Capacitance against the kit's MIM of the same size
+     - +0.64%
+     - +0.57%
+     - +0.73%
+     - ±1%
+     - capm drawn 18 µm x 18 µm: -4.6% to -4.7%
+
+The limits come from the converter's budgets, and each configuration gives its reason. offset_systematic holds the whole front end's flip point within 0.2 LSB, so the comparator's own wiring gets half of that, and the reset pair half of what the worst crossing leaves. A 2% mismatch between the hold node and the top plate turns about 0.01 LSB of the strobe's kickback into offset, and 1% of cap_top is the LVS size tolerance, which moves α by about 0.1%. These figures come from the clean CI run named above.
 
 .. figure:: cap_array.png
 

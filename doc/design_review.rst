@@ -376,9 +376,9 @@ The converter as signed off was reviewed from its netlists, benches and waveform
      - The array's pins fix the floorplan
      - The top-plate spine is at the left and the bit collectors at the right, the rail at row gap 0 has no stubs, and the top plate sees the substrate where the hold node will not.
      - minor
-     - The switch bank goes at the right and the comparator side at the left, with hold wiring that mirrors the top plate's.
-     - The drawn blocks' rows, not built yet.
-     - no
+     - The hold capacitor is drawn with the array's rail, stub and spine widths and spacings and no shield below, so its parasitic to the substrate tracks the top plate's, and it comes within 0.3% to 0.85% of the extracted array's top plate. The switch bank at the right and the comparator side at the left come with the front end's drawing.
+     - hold_value in signoff/cap_hold.toml at three corners, and offset_systematic on the extracted blocks. The front end's own rows are not built yet.
+     - partly
    * - 39
      - codes_mismatch's stated reason is false
      - It says that three samples at every corner would triple the longest bench, where they would add 12 runs to 54.

@@ -32,6 +32,7 @@ BLOCKS = {
     "cap_hold": (DEVICE_LAYERS + [("89/44", "capm", 0xf0b040, 0)], 20,
                  "units in a checkerboard, hold spine at their left, decoupling at the right, switches below it"),
     "cap_top": (CAP_LAYERS, 5, "one MIM, top plate on the met4 strip at the west edge"),
+    "bp_bank": (DEVICE_LAYERS, 5, "one row a bit, b7 at the top, bit strips at the west, control pins at the east"),
 }
 TITLE_LAYER = (1000, 0)
 WIDTH = 900

@@ -9,7 +9,7 @@ from whisar import decks
 from whisar.decks import DeckError, include_path, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["cap_array", "bp_switch", "tp_switch", "cap_hold", "cap_top", "comparator", "sar_ctrl"]
+CELLS = ["cap_array", "bp_bank", "tp_switch", "cap_hold", "cap_top", "comparator", "sar_ctrl"]
 
 
 def fake_inputs(folder, cells=CELLS, header_extra=""):

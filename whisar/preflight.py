@@ -21,7 +21,7 @@ SOURCES = [
     "xschemrc",
     "xschem/gen_cap_array.py",
     "xschem/cap_array.sym",
-    "xschem/bp_switch.sch", "xschem/bp_switch.sym",
+    "xschem/bp_bank.sch", "xschem/bp_bank.sym",
     "xschem/tp_switch.sch", "xschem/tp_switch.sym",
     "xschem/cap_hold.sch", "xschem/cap_hold.sym",
     "xschem/cap_top.sch", "xschem/cap_top.sym",
@@ -30,15 +30,15 @@ SOURCES = [
     "flow/synth.sh", "flow/synth.ys",
     "spice/whisar_frontend.spice", "spice/whisar_adc.spice",
     "layout/cap_array.tcl", "layout/comparator.tcl", "layout/tp_switch.tcl", "layout/cap_hold.tcl",
-    "layout/cap_top.tcl",
+    "layout/cap_top.tcl", "layout/bp_bank.tcl",
     "benches/convert.sp", "benches/power.sp", "benches/offset.sp", "benches/noise.sp",
     "benches/reference.sp", "benches/reference_code.sp", "benches/step.sp",
     "benches/cap_weights.sp", "benches/hold_cap.sp", "benches/model_bench.sv", "benches/logic_bench.sv", "benches/reset_test.sv",
     "model/whisar_model.sv",
     "benches/comparator_flip.sp", "benches/tp_switch_step.sp", "benches/cap_hold_value.sp",
-    "benches/cap_top_value.sp",
+    "benches/cap_top_value.sp", "benches/bp_bank_tau.sp",
     "signoff/whisar.toml", "signoff/whisar.limits.toml", "signoff/cap_array.toml", "signoff/comparator.toml",
-    "signoff/tp_switch.toml", "signoff/cap_hold.toml", "signoff/cap_top.toml", "signoff/pending",
+    "signoff/tp_switch.toml", "signoff/cap_hold.toml", "signoff/cap_top.toml", "signoff/bp_bank.toml", "signoff/pending",
 ]
 
 
