@@ -1,7 +1,7 @@
 whisar datasheet
 ================
 
-whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.75 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
+whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.9 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
 
 How it works
 ------------
@@ -77,7 +77,7 @@ The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml, with every planted fault caught. Its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here, and the plots below were made from that earlier run. The source column says what was simulated. "Extracted" means the capacitor array drawn in Magic and extracted with capacitance only, with the switches, the comparator and the logic as schematics or kit cells and estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit c4ffac3 on 2026-12-25, which ended SIGNOFF PASS on all seven configurations in ``signoff/``, with every planted fault caught and signoff/pending empty. The plots below were made from the output of that run, except where a caption names another. The source column says what was simulated. "Extracted" means the capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors drawn in Magic and extracted with capacitance only, with the logic as kit cells and the routes between the blocks as estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -100,7 +100,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Extracted
    * - Code error with mismatch
      - 127.5 and 128.5 LSB, 3 samples
-     - 0 to +1 LSB
+     - 0 LSB
      -
      -
      - ±2 LSB
@@ -121,58 +121,58 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Model
    * - Largest abs(INL)
      - Same ramp, end-point
-     - 0.151 LSB
-     - 0.125 LSB
-     - 0.191 LSB
+     - 0.153 LSB
+     - 0.117 LSB
+     - 0.160 LSB
      - at most 0.75 LSB
      - Model
    * - SNDR, lowest
      - 49.78 kHz, -0.28 dBFS, 4096 conversions, 10 samples
-     - 49.39 dB
      - 49.42 dB
-     - 49.40 dB
+     - 49.45 dB
+     - 49.36 dB
      - at least 46.9 dB
      - Model
    * - Power, vdd and vref
      - Ramp of conversions at 100 kS/s
-     - 2.76 µW (vdd 1.24, vref 1.52)
+     - 2.90 µW (vdd 1.35, vref 1.55)
      -
      -
      - at most 10 µW, stretch 6 µW
      - Extracted
    * - Comparator offset, sigma
      - 30 samples at 1.62 V
-     - 0.45 LSB
+     - 0.52 LSB
      -
      -
      - at most 1 LSB
      - Extracted
    * - MSB flip point without mismatch
      - Offset bench, vref from 1 Ω and from 100 Ω
-     - -0.055 to -0.008 LSB
+     - -0.070 to -0.023 LSB
      - -0.070 to -0.039 LSB
-     - +0.008 to +0.055 LSB
+     - -0.039 to +0.039 LSB
      - ±0.2 LSB
      - Extracted
    * - Comparator noise
      - .noise estimate at a decision
-     - 0.042 LSB rms
-     - 0.027 LSB rms
-     - 0.053 LSB rms
+     - 0.037 LSB rms
+     - 0.011 LSB rms
+     - 0.047 LSB rms
      - at most 0.25 LSB rms
      - Extracted
    * - Lowest top plate
      - 16 inputs
-     - 0.130 V
-     - 0.111 V
-     - 0.150 V
+     - 0.131 V
+     - 0.112 V
+     - 0.152 V
      - at least 0 V
      - Extracted
    * - Highest top plate, above vdd
      - 16 inputs
-     - -0.109 V
-     - -0.104 V
-     - -0.127 V
+     - -0.116 V
+     - -0.105 V
+     - -0.133 V
      - at most 0 V
      - Extracted
    * - Bit weight error, largest
@@ -184,9 +184,9 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      - Extracted array
    * - α
      - Noise bench, vref step
-     - 0.862
-     - 0.869
-     - 0.853
+     - 0.860
+     - 0.867
+     - 0.852
      -
      - Extracted
 
@@ -216,9 +216,9 @@ The power is the average from vdd and vref over two conversions of a ramp. vcm r
      - 0.010 nA
      - 44.3 nW
 
-These come from ``signoff sim sweeps/crossings.toml idle --corner ff_hot --at clock_stopped=0,1,2 --samples 0`` on the circuit of commit b121ec9, with the capacitor array extracted and the other blocks schematic. The run is not in CI. No conversion started (done stayed below 3 mV) and the top plate stayed at vcm, within 1.5 mV. You may stop the clock while the macro idles, since no sampled charge is held then. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.07 ns at tt), then divided by α and the LSB.
+These come from ``signoff sim sweeps/crossings.toml idle --corner ff_hot --at clock_stopped=0,1,2 --samples 0`` on the circuit of commit b121ec9, with the capacitor array extracted and the other blocks schematic. The run is not in CI. No conversion started (done stayed below 3 mV) and the top plate stayed at vcm, within 1.5 mV. You may stop the clock while the macro idles, since no sampled charge is held then. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis: the comparator is held at the start of its integration, its output noise is referred to its inputs by its gain and integrated over a one-pole window set by the measured integration time (1.47 ns at tt), then divided by α and the LSB.
 
-The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate. It routed with no violation, with 38.3 ns of setup slack and 0.27 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 46.0 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 66 kit cells that the RTL instantiates directly, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
+The control logic went through the kit's stock OpenROAD flow on sky130hd at 1 MHz with a 5% derate of cell and net delays. It routed with no violation, with 38.3 ns of setup slack and 0.27 ns of hold slack at the slow views (ss at 1.60 V, -40 °C and 100 °C) and 46.0 ns and 0.12 ns at the fast ones (ff at 1.95 V). The 66 kit cells that the RTL instantiates directly, among them the delay chains that order the switches, came through with their masters unchanged. The flow times the clock pin with 1 ns edges, whereas the transistor benches drive it with 5 ns edges, beyond clkbuf_2's characterised 1.5 ns, and convert correctly at every corner.
 
 Input steps and reference moves
 -------------------------------
@@ -227,9 +227,9 @@ The input may step by the full range at any time, for example when a multiplexer
 
 An input that steps after done rises is tracked for less time before F1. From a 10 kΩ source at ss_cold, a step of nearly full scale up to 0.2 µs after done still settles within 0.05 LSB before F1 (step_latest). Step the input no later than that, or before done rises.
 
-An input that steps after F1 meets a conversion in progress, which must keep the input that it sampled. The MSB trial starts 2.5 ns after F1 at tt, so from then on every bottom plate is held by its trial switch, and the step reaches the top plate only through the open input switches' capacitance. The window rows step the input by nearly the full range 0.25 µs after F1, up and down, from 50 Ω and from 10 kΩ, at every corner, and trial_code steps it at R5 at tt. In each run the conversion in progress reads the code of its input, 50 mV past a rail, and the step moved the top plate by 0.6 mV at most (ff_hot, read in the runs' ``step.dat``). ``make steps`` moves the step over a whole conversion, and ``doc/crossings.rst`` records it.
+An input that steps after F1 meets a conversion in progress, which must keep the input that it sampled. The MSB trial starts 2.5 ns after F1 at tt, so from then on every bottom plate is held by its trial switch, and the step reaches the top plate only through the open input switches' capacitance. The window rows step the input by nearly the full range 0.25 µs after F1, up and down, from 50 Ω and from 10 kΩ, at every corner, and trial_code steps it at R5 at tt. In each run the conversion in progress reads the code of its input, 50 mV past a rail, and in the CI run of commit 4d55404, with only the array drawn, the step moved the top plate by 0.6 mV at most (ff_hot, read in the runs' ``step.dat``). ``make steps`` moves the step over a whole conversion, and ``doc/crossings.rst`` records it.
 
-The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists: the capacitor array drawn and extracted, the other blocks schematics and kit cells with estimated wire loads.
+The hold node's reference half returns to a copy of vref that is sampled with the hold node, so after F1 the comparator's threshold stays put while the top plate follows vref through the bits on trial. A change of vref during a conversion then gives the ratiometric code, the code of the input against the new vref. The reference rows step vdd and vref together by 1% after F1 and hold the MSB flip point's shift within 0.2 LSB of the ratiometric shift at every corner, and a whole conversion at tt to the ratiometric code. The table gives these rows from the CI run above, with the same netlists: the drawn blocks extracted, the logic as kit cells and the routes between the blocks as estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -242,25 +242,25 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - Limit
    * - Highest top plate above vdd
      - Step from 50 Ω, at R0 and while idle, up and down
-     - -0.058 V
-     - -0.052 V
-     - -0.074 V
+     - -0.064 V
+     - -0.053 V
+     - -0.082 V
      - at most 0 V
    * - Lowest top plate
      - Same steps
-     - 0.077 V
-     - 0.059 V
-     - 0.097 V
+     - 0.079 V
+     - 0.060 V
+     - 0.099 V
      - at least 0 V
    * - Hold node, lowest and highest above vdd
      - Same steps
-     - 0.705 V, -0.743 V
-     - 0.664 V, -0.769 V
-     - 0.751 V, -0.763 V
+     - 0.708 V, -0.745 V
+     - 0.668 V, -0.770 V
+     - 0.754 V, -0.768 V
      - at least 0 V, at most 0 V
    * - Tracking error before F1
      - Step from 10 kΩ at R0, up and down
-     - -0.0002 to +0.00003 LSB
+     - -0.0002 to +0.0001 LSB
      - -0.008 to +0.001 LSB
      -
      - ±0.05 LSB
@@ -278,27 +278,27 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      - ±0.05 LSB
    * - Flip point shift against the ratiometric shift
      - vdd and vref stepped by ±1% after F1, vref from 1 Ω and 100 Ω
-     - -0.014 to -0.001 LSB
-     - -0.014 to +0.001 LSB
-     - -0.030 to +0.014 LSB
+     - -0.014 to +0.014 LSB
+     - -0.014 to +0.014 LSB
+     - -0.030 to +0.030 LSB
      - ±0.2 LSB
    * - Highest top plate above vdd
      - Step from 50 Ω and 10 kΩ 0.25 µs after F1, up and down
-     - -0.058 V
-     - -0.052 V
-     - -0.074 V
+     - -0.064 V
+     - -0.053 V
+     - -0.081 V
      - at most 0 V
    * - Lowest top plate
      - Same steps
-     - 0.077 V
-     - 0.059 V
-     - 0.097 V
+     - 0.079 V
+     - 0.060 V
+     - 0.099 V
      - at least 0 V
    * - Hold node, lowest and highest above vdd
      - Same steps
-     - 0.707 V, -0.743 V
-     - 0.664 V, -0.769 V
-     - 0.751 V, -0.769 V
+     - 0.708 V, -0.745 V
+     - 0.668 V, -0.770 V
+     - 0.754 V, -0.767 V
      -
    * - Code error of the conversion in progress
      - Same steps, and from 50 Ω at R5 at tt
@@ -313,7 +313,7 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      -
      - 0 LSB
 
-The rails in the table are those of the whole run. Their extremes come at the MSB trials of the conversions whose inputs lie 50 mV outside the range and of those at the other end of the range, not at the step. From a step at R0 or while idle to the F1 after it, the top plate stays at least 0.255 V under vdd and 0.545 V above vss at every corner (both at ss_cold, read in the runs' ``step.dat``). No row bounds the hold node under a step after F1, because it has no path from the input, and the earlier switch timing that failed the window rows left it at least 0.74 V inside both rails too. The bottom plates were read in copies of the CI run's twelve step decks from 50 Ω, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
+The rails in the table are those of the whole run. Their extremes come at the MSB trials of the conversions whose inputs lie 50 mV outside the range and of those at the other end of the range, not at the step. From a step at R0 or while idle to the F1 after it, the top plate stays at least 0.263 V under vdd and 0.551 V above vss at every corner (both at ss_cold while idle, read in the runs' ``step.dat``). No row bounds the hold node under a step after F1, because it has no path from the input, and the earlier switch timing that failed the window rows left it at least 0.74 V inside both rails too. The bottom plates were read in copies of the twelve step decks from 50 Ω of the CI run of commit 4d55404, with only the array drawn, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
 
 A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on the circuit of commit d0e0642, read in each run's ``step.dat``). The conversion that start's fall let finish read 0, the code of its input. These two runs are not in CI.
 
@@ -323,20 +323,20 @@ A reset restarts tracking in the same order as R0, in copies of the reset runs t
 
 .. figure:: step.png
 
-   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run of commit 4d55404 (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω while the macro idles, on transistors at ss_cold, from the CI run above (``doc/plot_step.py``). The top plate rises 0.55 V above vcm and returns as the bottom plates settle. F1 follows 4.25 µs later, beyond the plot.
 
 .. figure:: window.png
 
-   An input step from 50 mV below vss to 254.5 LSB from 50 Ω 0.25 µs after F1, on transistors at ff_hot, from the CI run of commit 4d55404 (``doc/plot_step.py`` with ``--after 1.5``). The conversion in progress holds its MSB trial with the top plate at 1.88 V, which the step leaves where it is. At R3, 1.25 µs after the step, it drops bit 7, as its input 50 mV below vss requires, and it reads 0.
+   An input step from 50 mV below vss to 254.5 LSB from 50 Ω 0.25 µs after F1, on transistors at ff_hot, from the CI run above (``doc/plot_step.py`` with ``--after 1.5``). The conversion in progress holds its MSB trial with the top plate at 1.88 V, which the step leaves where it is. At R3, 1.25 µs after the step, it drops bit 7, as its input 50 mV below vss requires, and it reads 0.
 
 Error budget
 ------------
 
-The table sets each error source, computed from the design's own figures, against the measured DNL, INL and SNDR. Each column takes its capacitances, α, comparator offset and noise from the block simulations of the ten model runs at that corner in the CI run above, and the largest or lowest measured figure over the same runs. The reset leakage rows come from a bench that CI does not run, named under the table and run on commit 4d55404: the top plate's off reset switch, held at each bit trial's level of an input at one end of the range, leaks most at ff_hot with the top plate near vdd in the MSB trial, which now lasts 1.5 µs.
+The table sets each error source, computed from the design's own figures, against the measured DNL, INL and SNDR. Each column takes its capacitances, α, comparator offset and noise from the block simulations of the ten model runs at that corner in the CI run above, and the largest or lowest measured figure over the same runs. The reset leakage rows come from a bench that CI does not run, named under the table and run on the circuit of commit c4ffac3: the top plate's off reset switch, held at each bit trial's level of an input at one end of the range, leaks most at ff_hot with the top plate near vdd in the MSB trial, which now lasts 1.5 µs.
 
 .. include:: error_budget.rst
 
-kT/C is that of the top plate and the hold node, each sampled once at its own capacitance, divided by α. The hold node's capacitance is measured with its reference copy floating, as it is from F1 on, which puts half of cap_hold in series with the copy's decoupling, so it is about three quarters of the top plate's. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the model's samples is 0.34 to 0.37 LSB at the three corners. In the whole converter at tt, mismatch sample 3 reads both 127.5 and 128.5 LSB one code high, and the model, with that sample's offset, reads the same codes. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
+kT/C is that of the top plate and the hold node, each sampled once at its own capacitance, divided by α. The hold node's capacitance is measured with its reference copy floating, as it is from F1 on, which puts half of cap_hold in series with the copy's decoupling, so it is about 0.8 of the top plate's. The unit mismatch is the kit's 0.0047/√(W·L) for the drawn 3 x 3 µm unit. At the MSB transition 255 units switch, so the DNL there has a sigma of √255 unit sigmas, and the mid-scale INL one of √64. The comparator offset shifts every transition alike, so it moves the code centres but adds nothing to DNL or INL. Its sigma over the model's samples is 0.32 to 0.36 LSB at the three corners. In the whole converter at tt, the three mismatch samples read 127.5 and 128.5 LSB exactly, and the model, with each sample's offset, reads the same codes. The comparator noise, kT/C and the mismatch add to the quantisation noise of 1/12 LSB², which gives the SNDR row. A coherent sine repeats its quantisation error, so the measured SNDR sits within about 0.2 dB either side of that figure.
 
 The measured DNL of 0.09 to 0.19 LSB is larger than the mismatch alone would give. The ramp puts 32 conversions in each code, so one conversion is 0.031 LSB, and the comparator noise moves each transition by a few conversions, so the worst of 254 codes reads several conversions off. The record's resolution and the noise, not the array, set the measured DNL, and both leave more than half of the limit.
 
@@ -347,7 +347,7 @@ The specification sets the unit near 20 fF, and at that size both the unit misma
 Plots
 -----
 
-Each plot is made by the script of the same name in ``doc/`` from the output of the CI run of commit 4d55404 (``build/signoff/whisar/spec`` of its clean clone).
+Each plot is made by the script of the same name in ``doc/`` from the output of the CI run above (``build/signoff/whisar/spec`` of its clean clone), and each layout picture by ``doc/plot_layout.py`` from ``make layout``.
 
 .. figure:: linearity.png
 
@@ -359,7 +359,7 @@ Each plot is made by the script of the same name in ``doc/`` from the output of 
 
 .. figure:: conversion.png
 
-   One conversion of 127.5 LSB on transistors at tt, with the extracted array (``doc/plot_conversion.py``). The top plate approaches the hold node from below, trial by trial. The bottom plates leave the rails for under a nanosecond at the switching edges (down to -0.41 V and up to 0.11 V above vdd over all corners, in the CI run above). They are driven nodes and the sampled charge does not see it. No row bounds them.
+   One conversion of 127.5 LSB on transistors at tt, with the drawn blocks extracted (``doc/plot_conversion.py``). The top plate approaches the hold node from below, trial by trial. The bottom plates leave the rails for under a nanosecond at the switching edges (down to -0.39 V and up to 0.12 V above vdd over all corners, in the CI run above). They are driven nodes and the sampled charge does not see it. No row bounds them.
 
 .. figure:: power.png
 
@@ -368,7 +368,7 @@ Each plot is made by the script of the same name in ``doc/`` from the output of 
 Drawn blocks
 ------------
 
-Five blocks of the front end are drawn in Magic, each by a short script in ``layout/`` that places the kit's devices with its device generator and draws their wiring, and each is signed off alone by its own configuration in ``signoff/``: zero DRC errors in KLayout and Magic, an LVS match, and one row on the block alone, at the three corners, with a planted layout slip that the row catches. Every converter bench simulates their extraction, with capacitance only. The bottom-plate switches and the routes between the blocks are not drawn yet, and their estimated wire loads stay in ``spice/whisar_frontend.spice``.
+Six blocks of the front end are drawn in Magic, each by a short script in ``layout/`` that places the kit's devices with its device generator and draws their wiring, and each is signed off alone by its own configuration in ``signoff/``: zero DRC errors in KLayout and Magic, an LVS match, and one row on the block alone, at the three corners, with a planted layout slip that the row catches. Every converter bench simulates their extraction, with capacitance only. The routes between the blocks are not drawn yet, and their estimated wire loads stay in ``spice/whisar_frontend.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +421,16 @@ Five blocks of the front end are drawn in Magic, each by a short script in ``lay
      - +0.73%
      - ±1%
      - capm drawn 18 µm x 18 µm: -4.6% to -4.7%
+   * - bp_bank
+     - 31.3 µm x 47.9 µm
+     - Largest spread of a trial path's time constant over bits 7 to 4
+     - 23.0%
+     - 27.5%
+     - 22.4%
+     - at most 50%
+     - bit 6's vref PMOS with half its fingers: about 80%
 
-The limits come from the converter's budgets, and each configuration gives its reason. offset_systematic holds the whole front end's flip point within 0.2 LSB, so the comparator's own wiring gets half of that, and the reset pair half of what the worst crossing leaves. A 2% mismatch between the hold node and the top plate turns about 0.01 LSB of the strobe's kickback into offset, and 1% of cap_top is the LVS size tolerance, which moves α by about 0.1%. These figures come from the clean CI run named above.
+The limits come from the converter's budgets, and each configuration gives its reason. offset_systematic holds the whole front end's flip point within 0.2 LSB, so the comparator's own wiring gets half of that, and the reset pair half of what the worst crossing leaves. A 2% mismatch between the hold node and the top plate turns about 0.01 LSB of the strobe's kickback into offset, and 1% of cap_top is the LVS size tolerance, which moves α by about 0.1%. The switch bank's plates settle about forty times faster than a half clock allows, so its limit guards the plates' pull on each other through the top plate, which a bit twice as fast or slow as the others already showed (the design failure "Top plate above vdd after R2 and R3"). These figures come from the clean CI run named above.
 
 .. figure:: cap_array.png
 
@@ -440,6 +448,10 @@ The limits come from the converter's budgets, and each configuration gives its r
 
    The hold capacitor, 125.2 µm x 136.9 µm: 196 units of 2 x 6 µm, 98 on each plate in a checkerboard inside a dummy ring, with the hold node on met4 rails and a spine of the same widths and spacings as the array's top plate, and no shield below, so that its parasitic to the substrate tracks the top plate's. Its three switches sit in guard rings below the six decoupling capacitors.
 
+.. figure:: bp_bank.png
+
+   The bottom-plate switch bank, 31.3 µm x 47.9 µm, one row a bit with bit 7 at the top. Every row has its ground NMOS, input transmission gate and vref PMOS in the same four columns, so every bit is wired alike and bits 7 to 5 differ only in their finger count. The bit inputs are met3 strips at the array's 1 µm collector pitch, laid over the collectors, and the devices sit in a p-tap guard ring with the PMOS in one n-well tapped to vdd.
+
 .. figure:: cap_top.png
 
    The fixed capacitor, 19.9 µm x 19.4 µm: one 18 µm x 19 µm MIM contacted by a 1 µm met4 strip, with no other met4 or met5 over it. The same cell loads the top plate and the hold node.
@@ -447,6 +459,6 @@ The limits come from the converter's budgets, and each configuration gives its r
 Integrating whisar
 ------------------
 
-The capacitor array, the comparator, the reset switches, the hold capacitor and the fixed capacitors are drawn and extracted. The bottom-plate switches are schematics, the logic is kit cells, and the routes between the blocks are estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
+The capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors are drawn and extracted. The logic is kit cells, and the routes between the blocks are estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
 
 Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255 (the window rows), and the conversion after it reads right (``make crossings`` on the earlier switch timing, recorded in ``doc/crossings.rst``). You may switch the input at any point of a conversion. A step after F1 leaves the conversion in progress alone, and the next conversion reads the new input if the step comes no later than 0.2 µs after done from 10 kΩ. The plots need matplotlib, which only the scripts in ``doc/`` import.

@@ -362,9 +362,9 @@ The converter as signed off was reviewed from its netlists, benches and waveform
      - The note on the bottom plates named the wrong junctions
      - At -0.41 V (ff_hot, bit 6 at R3) it is the n+ drains of the plates' NMOS switches that forward-bias into the substrate, beside where the reset switches will be drawn.
      - minor
-     - The note in the design failures is corrected, and the drawn switch bank must have a guard ring between it and the reset switches and comparator.
-     - The drawn front end's rows, which are not built yet.
-     - no
+     - The note in the design failures is corrected. The switch bank, the reset switches and the comparator are each drawn in their own p-tap guard ring, and the floor plan that keeps the bank apart from the comparator side comes with the front end's drawing.
+     - The blocks' own configurations. The drawn front end's rows are not built yet.
+     - partly
    * - 37
      - A stopped or slow clock is bounded only in the RTL
      - At ff_hot and 254.5 LSB the top plate drifts against the hold node by up to 55 uV/us in the MSB trial, so a clock stopped for about 60 us costs 0.5 LSB, while the datasheet says that the clock can stop.

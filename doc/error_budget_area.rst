@@ -12,12 +12,12 @@
      - 0.235
      - 0.038
      - 0.019
-     - 0.0097
+     - 0.0095
    * - 3 (drawn)
      - 0.157
      - 0.025
      - 0.013
-     - 0.0065
+     - 0.0063
    * - 4
      - 0.118
      - 0.019

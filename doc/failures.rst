@@ -6,11 +6,11 @@ Each note gives a failure met while the converter was designed, its cause and it
 Kit-cell latches flipped by the solver
 --------------------------------------
 
-The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and edited copies of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms of a edited copy showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
+The first conversions at tt read 160 for an input of 127.5 LSB (``make sim``), and edited copies of the same deck with other solver settings sequenced the Johnson counter in as many different wrong ways. The waveforms of an edited copy showed a dfxtp_1 whose master and slave latches both flipped within one step of 0.8 ns while its clock pin had not yet moved.
 
-Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion (a edited copy, with three other simulations beside it).
+Cause: the kit cells' internal nodes carry only gate capacitance, so a latch switches in tens of picoseconds. With steps of a nanosecond or more through the 5 ns clock edges, Newton converged on the other state of a latch. A tighter charge tolerance or gear integration did not help, and a 1 ns tmax sequenced correctly but took 3.5 minutes a conversion (an edited copy, with three other simulations beside it).
 
-Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB read 127 in about 85 s of CPU (``make sim``). A edited copy with breakpoints every 0.1 ns gave the same code and sequence.
+Fix: every bench that runs sar_ctrl includes ``benches/timepoints.inc``, a source that drives nothing but sets a breakpoint every 0.25 ns for 6 ns after each clock edge. The steps stay short where the logic switches and grow between edges. With KLU and tstop at 13.8 us, the conversion of 127.5 LSB read 127 in about 85 s of CPU (``make sim``). An edited copy with breakpoints every 0.1 ns gave the same code and sequence.
 
 Top plate below ground when a bit is dropped
 --------------------------------------------
@@ -21,7 +21,7 @@ Cause: at R3 bit 7 is dropped and bit 6 is set. Both switched after the same thr
 
 Fix, first step: a set bit now closes its vref path one delay stage after its ground path opens, and a dropped bit closes its ground path three stages after its vref path opens (two delayed copies of each result bit in sar_ctrl at the time, which the present sar_ctrl replaced with the taps of one four-stage delay chain a bit, ``result_delay``). At tt the lowest top plate rose to 0.090 V at 127.5 LSB, but at ss_cold it was still -0.034 V (``signoff sim ... convert --corner ss_cold``).
 
-Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first (a edited copy of the ss_cold deck with the plates written out).
+Cause, second step: bit 7's NMOS was 8 um, twice the width that its capacitance calls for. A plate that settles faster than the others drags the top plate and the other plates past their final levels, and at ss_cold bit 5's plate went to -0.58 V and the top plate below ground although bit 6 had risen first (an edited copy of the ss_cold deck with the plates written out).
 
 Fix, second step: every bit's switches now scale with its capacitance (wn = 4 um for bit 7), so the top plate moves monotonically towards each trial level. The lowest top plate at 127.5 LSB became 0.43 V at tt and 0.26 V at ss_cold.
 
@@ -32,7 +32,7 @@ Fix, third step: bit 7's PMOS alone is wider (38 um), so that its vref path cond
 Sampled input lifted by PMOS leakage at ff_hot
 ----------------------------------------------
 
-At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV (a edited copy of the ff_hot deck with the plates written out).
+At ff_hot, 1.5 LSB read 4 (``signoff sim ... convert --corner ff_hot``). The bottom plates had tracked to 33.6 mV for an input of 11.6 mV (an edited copy of the ff_hot deck with the plates written out).
 
 Cause: the vref switches were standard PMOS at L = 0.15 um, which leak 54 nA/um at ff_hot with the input near ground (DC operating point of one device). About 2 uA from 55 um of PMOS flowed through the 10 kOhm source and lifted the sampled voltage by 22 mV, nearly 3 LSB.
 
@@ -43,7 +43,7 @@ Noise bench could not time the integration at ss_cold
 
 The noise run at ss_cold failed with "tint equals what?" (``signoff sim ... noise``).
 
-Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell (a edited copy of the noise deck).
+Cause: the bench timed the integration on lp alone. With equal inputs the timing copy's latch may resolve either way, and at ss_cold lp stopped at 0.67 V and rose again while ln fell (an edited copy of the noise deck).
 
 Fix: the bench times the lower of lp and ln. The estimate at ss_cold is now 0.016 LSB.
 
@@ -128,7 +128,7 @@ Fix: each tp_switch has an 8 um PMOS beside its NMOS, gated by tp_on_b, whose dr
 Hold node followed vref after sampling
 --------------------------------------
 
-A 1% step of vref between F1 and R2 left the MSB flip point where it was, 0.03 LSB from its place without the step, where the ratiometric answer moves it by 1.28 LSB (a edited copy of the offset deck with vref tied to the supply and the supply stepped at 1.7 us, tt).
+A 1% step of vref between F1 and R2 left the MSB flip point where it was, 0.03 LSB from its place without the step, where the ratiometric answer moves it by 1.28 LSB (an edited copy of the offset deck with vref tied to the supply and the supply stepped at 1.7 us, tt).
 
 Cause: half of cap_hold's units returned to vref through an always-on PMOS, so the hold node moved with 0.43 of any vref change after it was sampled, about as much as the top plate does in the MSB trial.
 
@@ -161,7 +161,7 @@ Cause: the top plate and the hold node were released at F1, but the input switch
 
 Fix, first step: the input switches opened one delay stage after tp_on_b rose at F1, and the bottom plates floated until the MSB trial at R2 (a working copy of sar_ctrl, not kept). The window steps then kept the top plate inside the rails at tt, ss_cold and ff_hot, with the code in progress right. The floating plates did not hold still, though. With vin near vdd, the LVT PMOS of each off input switch leaks, 0.86 uA for bit 7's 4 um device at ff_hot (a deck of that bp_switch alone with its plate at -66 mV, not kept), and the floating array is held only by its parasitics. After a step 0.25 us after F1 at ff_hot the plates rose by 0.5 V to 1.6 V and carried the top plate from 0.98 V to 1.52 V by R2, and a step 20 ns after F1 took the top plate 21 mV above vdd, although the code was still right.
 
-Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (a edited copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
+Fix: the trial switches now close one delay stage after the input switches open, two stages after tp_on_b rises, so the MSB trial starts just after F1 and no plate floats for longer than a delay stage. At R2 the switches do nothing, and F2 still decides bit 7. The plates are driven from sampling to R10, so an input step reaches the top plate only through the open input switches' capacitance. The MSB trial settles for 1.5 us instead of 1 us, and the top plate sits at its MSB level that much longer, which the error budget's reset leakage row counts. The same steps 0.25 us after F1 kept the top plate 0.058 V under vdd and 0.077 V above vss at tt, 0.052 V and 0.059 V at ss_cold and 0.074 V and 0.097 V at ff_hot, over the whole run, with the code in progress right in every run (the window rows in the CI run of commit 4d55404). The step 20 ns after F1 at ff_hot kept it 0.074 V under vdd, and the code in progress was right (``--at step_delay_us=1.52`` on the circuit of commit d0e0642). Those extremes come from the MSB trials of the over-range conversion in progress and of the next conversion. At F1 at tt the input switches open 1.9 ns after tp_on falls and the trial switches close 0.6 ns later, and at R0 the trial switches open, tp_on rises 0.4 ns later and trk 0.9 ns after that, the restart order as before, which a reset and a falling start share (an edited copy of the step deck at tt with the switch gates written out, on the circuit of commit d0e0642). The logic bench now fails when the input switches are closed 20 ns into a floating top plate, which the earlier sar_ctrl did 281 times, and when a bottom plate has no switch closed for 20 ns, which the first step did 281 times.
 
 Reset leakage bench read the solver, not the switch
 ---------------------------------------------------
@@ -207,3 +207,21 @@ Magic's DRC of the first tp_switch drawing reported 70 errors: gate leads 0.115 
 Cause: the leads started at the gate pad's near edge, the ring's tap contacts ran into its corners, and the landings carried too little metal around the vias.
 
 Fix: the leads start at the pad's far edge, the ring's met1 is 0.29 um wide with its tap contacts 0.205 um short of the corners, and each via landing carries 0.03 um more met1 and met2 along the strip. Magic and KLayout then report no error (``signoff run signoff/tp_switch.toml``).
+
+Switch bank drawn without its devices
+-------------------------------------
+
+The first ``signoff extract signoff/bp_bank.toml bp_bank`` found no transistor in the layout against 36 in the schematic, although ``make build/layout/bp_bank.gds`` had succeeded and the GDS held the nine bit strips. After that was fixed, the next extraction found 106 nets against the schematic's 32, with every bit port missing its four devices.
+
+Cause: the script defined a procedure named ``switch``, which replaced the Tcl command that the kit's device generator uses, so every ``magic::gencell`` call failed while Magic still wrote the cell. Then the vias were painted at the size of their cut (0.15 um and 0.2 um), where Magic draws a via type at the size of the metal overlap and places the cuts inside it, so no cut was written and the strips, bars and rails stayed apart.
+
+Fix: the procedure is named ``transistor``, and via1, via2 and via3 are drawn 0.26 um, 0.28 um and 0.4 um square, as in the other blocks' scripts. LVS then matched 36 devices and 32 ports.
+
+Planted pair fault no longer reached the converter
+--------------------------------------------------
+
+The first clean CI run with the comparator drawn (commit cb9e443) ended SIGNOFF FAIL on whisar.toml: every row was met, but the planted fault comparator_pair was not caught, because no item of comparator_offset went from pass to fail.
+
+Cause: the fault shrank the input pair in ``xschem/comparator.sch``, while every converter bench now simulates the comparator's extraction, so the patched schematic reached no simulation.
+
+Fix: the fault now draws the pair and its dummies 0.15 um long instead of 1 um in ``layout/comparator.tcl``, keeping their width and wiring. On a copy with that patch, comparator_offset read 1.084 LSB against its limit of 1 LSB (tt at 1.62 V, 30 samples), where the drawn pair gives 0.45 LSB.

@@ -23,45 +23,50 @@ whisar is an 8-bit charge-redistribution SAR ADC macro on SKY130 for slow housek
 
 ## Results
 
-Five blocks are drawn in Magic, each by its own script in `layout/`: the capacitor array (16 × 16 units in common centroid inside a ring of dummies), the comparator (input pair in common centroid between dummies, latch and SR latch mirrored, in a guard ring), the reset switch, the hold capacitor (whose units and wiring mirror the array's top plate) and the fixed top-plate capacitor. Each is signed off alone by its own configuration, and every converter bench simulates their extraction (capacitance only). The bottom-plate switches are schematics, the logic is kit cells, and the routes between the blocks are estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit df182cf on 2026-12-25, which ended SIGNOFF PASS on signoff/whisar.toml and on signoff/cap_array.toml. That commit measures the model's hold capacitance and decision delay in each run and derates the flow's net delays, and its figures equal those of the earlier clean run of commit 4d55404, on the same circuit, at the precision given here. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
+Six blocks are drawn in Magic, each by its own script in `layout/`: the capacitor array (16 × 16 units in common centroid inside a ring of dummies), the bottom-plate switch bank (one row a bit on the array's bit collectors, in a guard ring), the comparator (input pair in common centroid between dummies, latch and SR latch mirrored, in a guard ring), the reset switch, the hold capacitor (whose units and wiring mirror the array's top plate) and the fixed top-plate capacitor. Each is signed off alone by its own configuration, and every converter bench simulates their extraction (capacitance only). The logic is kit cells, and the routes between the blocks are estimated wire loads. A real-number model in SystemVerilog (`model/whisar_model.sv`) takes every setting from block simulations at the same corner and mismatch sample (the array's capacitances, the hold node's capacitance, the comparator's offset, noise and decision delay) or from the bench's supplies, and has no defaults, and gives the linearity and SNDR. The figures below come from one CI run, `.ci/run` in a clean clone of commit c4ffac3 on 2026-12-25, which ended SIGNOFF PASS on all seven configurations in `signoff/`. `doc/datasheet.rst` gives them by corner, with the error budget and the plots.
 
 ![cap_array as drawn](doc/cap_array.png)
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| codes_typical | ±1 LSB, 16 inputs at tt | 0 LSB at every input | extracted array, other blocks schematic |
-| codes_corners | ±2 LSB, 16 inputs at tt, ss_cold and ff_hot | 0 LSB at all 48 runs | extracted array, other blocks schematic |
-| model_agreement | at most 1 LSB, the same 48 runs | 0 LSB at all 48 runs | model against extracted array |
-| top_plate_floor | at least 0 V, on the 48 convert runs | 0.111 V (ss_cold, 254.5 LSB) | extracted array, other blocks schematic |
-| top_plate_ceiling | at most 0 V above vdd, on the 48 convert runs | -0.104 V (ss_cold, 1.5 LSB) | extracted array, other blocks schematic |
-| codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 to +1 LSB (+1 in sample 3, where the model reads the same code) | extracted array, other blocks schematic |
-| power_typical | at most 10 µW at tt | 2.76 µW: vdd 1.24 µW, vref 1.52 µW (vcm -0.21 µW apart) | extracted array, other blocks schematic |
-| power_stretch (stretch) | at most 6 µW at tt | 2.76 µW | extracted array, other blocks schematic |
-| comparator_offset | sigma at most 1 LSB, 30 samples at 1.62 V | 0.45 LSB (tt) | front end with the extracted array, other blocks schematic |
-| comparator_noise | at most 0.25 LSB rms, an estimate from .noise | 0.053 LSB rms (ff_hot), 0.027 at the least | front end with the extracted array, other blocks schematic |
-| offset_systematic | ±0.2 LSB without mismatch, vref from 1 Ω and from 100 Ω | -0.070 LSB (ss_cold, vref from 100 Ω) to +0.055 LSB (ff_hot, vref from 1 Ω) | front end with the extracted array, other blocks schematic |
-| offset_repeat | at most 1 µV | 0 µV in every sample | front end with the extracted array, other blocks schematic |
-| reference_shift | ±0.2 LSB against the ratiometric shift, vdd and vref stepped ±1% after F1, vref from 1 Ω and 100 Ω | -0.030 LSB (ff_hot, +1%, vref from 100 Ω) to +0.014 LSB | front end with the extracted array, other blocks schematic |
-| reference_code | the ratiometric code, ±1% 0.25 µs after F1, in the MSB trial, at tt | the ratiometric code at both steps (63 and 65) | extracted array, other blocks schematic |
-| step_top_floor, step_top_ceiling | the top plate inside the rails, a near full-scale input step from 50 Ω at R0 and while idle, every corner | 0.059 V above vss (ss_cold, step down at R0) and 0.052 V under vdd (ss_cold, step up at R0), both at the MSB trial of the over-range conversion before the step; from the step to F1 at least 0.545 V and 0.255 V | extracted array, other blocks schematic |
-| step_hold_floor, step_hold_ceiling | the hold node inside the rails, the same steps | 0.664 V above vss (ss_cold) and 0.743 V under vdd (tt) | extracted array, other blocks schematic |
-| step_tracking | ±0.05 LSB just before F1, a step at R0 from 10 kΩ, tt and ss_cold | -0.0078 LSB (ss_cold, step up) | extracted array, other blocks schematic |
-| step_code | ±1 LSB, the conversion after that step | 0 LSB in all 4 runs | extracted array, other blocks schematic |
-| step_latest | ±0.05 LSB, the step 0.2 µs after done from 10 kΩ at ss_cold | -0.035 LSB | extracted array, other blocks schematic |
-| window_top_floor, window_top_ceiling | the top plate inside the rails, a near full-scale input step 0.25 µs after F1 from 50 Ω and 10 kΩ, every corner | 0.059 V above vss (ss_cold, step down) and 0.052 V under vdd (ss_cold, step up), at the MSB trials of the over-range conversion in progress and of the next; the step itself moved the top plate by 0.6 mV at most | extracted array, other blocks schematic |
-| window_code | the code of the conversion in progress exactly, the same steps | 0 LSB in all 12 runs (0 below the range, 255 above it) | extracted array, other blocks schematic |
-| trial_code | the code of the conversion in progress exactly, the step from 50 Ω at R5, tt | 0 LSB in both runs | extracted array, other blocks schematic |
-| model_dnl | at most 0.5 LSB, 10 samples at each corner | 0.187 LSB (ff_hot, sample 1) | model |
-| model_inl | at most 0.75 LSB, 10 samples at each corner | 0.191 LSB (ff_hot, sample 1) | model |
-| model_sndr | at least 46.9 dB, 10 samples at each corner | 49.39 dB (tt, sample 10) | model |
+| codes_typical | ±1 LSB, 16 inputs at tt | 0 LSB at every input | extracted blocks, estimated routes |
+| codes_corners | ±2 LSB, 16 inputs at tt, ss_cold and ff_hot | 0 LSB at all 48 runs | extracted blocks, estimated routes |
+| model_agreement | at most 1 LSB, the same 48 runs | 0 LSB at all 48 runs | model against the extracted blocks |
+| top_plate_floor | at least 0 V, on the 48 convert runs | 0.112 V (ss_cold, 254.5 LSB) | extracted blocks, estimated routes |
+| top_plate_ceiling | at most 0 V above vdd, on the 48 convert runs | -0.105 V (ss_cold, 1.5 LSB) | extracted blocks, estimated routes |
+| codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 LSB in every sample | extracted blocks, estimated routes |
+| power_typical | at most 10 µW at tt | 2.90 µW: vdd 1.35 µW, vref 1.55 µW (vcm -0.21 µW apart) | extracted blocks, estimated routes |
+| power_stretch (stretch) | at most 6 µW at tt | 2.90 µW | extracted blocks, estimated routes |
+| comparator_offset | sigma at most 1 LSB, 30 samples at 1.62 V | 0.52 LSB (tt) | front end, extracted blocks, estimated routes |
+| comparator_noise | at most 0.25 LSB rms, an estimate from .noise | 0.047 LSB rms (ff_hot), 0.011 at the least | front end, extracted blocks, estimated routes |
+| offset_systematic | ±0.2 LSB without mismatch, vref from 1 Ω and from 100 Ω | -0.070 LSB (tt and ss_cold, vref from 100 Ω) to +0.039 LSB (ff_hot, vref from 1 Ω) | front end, extracted blocks, estimated routes |
+| offset_repeat | at most 1 µV | 0 µV in every sample | front end, extracted blocks, estimated routes |
+| reference_shift | ±0.2 LSB against the ratiometric shift, vdd and vref stepped ±1% after F1, vref from 1 Ω and 100 Ω | -0.030 LSB (ff_hot, +1%, vref from 1 Ω) to +0.030 LSB (ff_hot, -1%, vref from 100 Ω) | front end, extracted blocks, estimated routes |
+| reference_code | the ratiometric code, ±1% 0.25 µs after F1, in the MSB trial, at tt | the ratiometric code at both steps (63 and 65) | extracted blocks, estimated routes |
+| step_top_floor, step_top_ceiling | the top plate inside the rails, a near full-scale input step from 50 Ω at R0 and while idle, every corner | 0.060 V above vss (ss_cold, step down at R0) and 0.053 V under vdd (ss_cold, step up at R0), both at the MSB trial of the over-range conversion before the step; from the step to F1 at least 0.551 V and 0.263 V | extracted blocks, estimated routes |
+| step_hold_floor, step_hold_ceiling | the hold node inside the rails, the same steps | 0.668 V above vss (ss_cold) and 0.745 V under vdd (tt) | extracted blocks, estimated routes |
+| step_tracking | ±0.05 LSB just before F1, a step at R0 from 10 kΩ, tt and ss_cold | -0.0079 LSB (ss_cold, step up) | extracted blocks, estimated routes |
+| step_code | ±1 LSB, the conversion after that step | 0 LSB in all 4 runs | extracted blocks, estimated routes |
+| step_latest | ±0.05 LSB, the step 0.2 µs after done from 10 kΩ at ss_cold | -0.035 LSB | extracted blocks, estimated routes |
+| window_top_floor, window_top_ceiling | the top plate inside the rails, a near full-scale input step 0.25 µs after F1 from 50 Ω and 10 kΩ, every corner | 0.060 V above vss (ss_cold, step down) and 0.053 V under vdd (ss_cold, step up), at the MSB trials of the over-range conversion in progress and of the next | extracted blocks, estimated routes |
+| window_code | the code of the conversion in progress exactly, the same steps | 0 LSB in all 12 runs (0 below the range, 255 above it) | extracted blocks, estimated routes |
+| trial_code | the code of the conversion in progress exactly, the step from 50 Ω at R5, tt | 0 LSB in both runs | extracted blocks, estimated routes |
+| model_dnl | at most 0.5 LSB, 10 samples at each corner | 0.187 LSB (ff_hot, sample 10) | model |
+| model_inl | at most 0.75 LSB, 10 samples at each corner | 0.160 LSB (ff_hot, sample 8) | model |
+| model_sndr | at least 46.9 dB, 10 samples at each corner | 49.36 dB (ff_hot, sample 9) | model |
 | logic_bench | no failure | 0 failures | RTL and model in Icarus |
 | logic_reset | no unknown output | 0 | RTL and model in Icarus |
 | flow_routing | no violation | 0 | stock OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | at least 0 ns, 5% derate | 38.31 ns, 0.27 ns | stock OpenROAD flow |
-| flow_setup_fast, flow_hold_fast | at least 0 ns, 5% derate | 45.97 ns, 0.12 ns | stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns, 5% derate of cell and net delays | 38.31 ns, 0.27 ns | stock OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns, 5% derate of cell and net delays | 45.97 ns, 0.12 ns | stock OpenROAD flow |
 | bit_weights (cap_array.toml) | at most 0.25 LSB, 30 samples at each corner | 0.059 LSB (ff_hot, sample 23) | extracted array alone |
+| tau_spread (bp_bank.toml) | at most 50% | 27.5% (ss_cold) | extracted bank alone |
+| flip_point (comparator.toml) | ±0.1 LSB, no mismatch | -0.012 LSB (tt) | extracted comparator alone |
+| reset_step (tp_switch.toml) | ±0.085 LSB on 6.2 pF | 0.069 LSB (ff_hot) | extracted reset switch alone |
+| hold_value (cap_hold.toml) | ±2% of the extracted array's top plate | +0.85% (ff_hot) | extracted hold capacitor alone |
+| cap_top_value (cap_top.toml) | ±1% of the kit's MIM of the same size | +0.73% (ff_hot) | extracted fixed capacitor alone |
 
-The planted faults comparator_pair (caught by comparator_offset at 5.13 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.03 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures) and fault_layout_bit_line (caught by LVS of cap_array) ran in the same CI run and were caught. `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.41 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.11 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
+The planted faults ran in the same CI run and were caught: comparator_pair (the input pair drawn 0.15 µm long, caught by comparator_offset at 1.023 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.00 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures), and one layout slip for each drawn block, each caught by its block's row or by LVS (`doc/datasheet.rst` gives them). `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.39 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.12 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
 
 ## Setting up
 
@@ -79,22 +84,22 @@ To build every netlist, pass the tests and run every sign-off configuration:
 bash .ci/install && make check
 ```
 
-`make sim` converts one input, 127.5 LSB unless you set `SIM_INPUT` (in LSB), at tt on transistors and in the model, on one core unless you set `SIM_JOBS`. It took 66 s in the clean clone of commit df182cf, where it converted 127.5 LSB to 127 and exited 0, and it leaves its logs in `build/sim/spec/convert`, prints every row that the convert bench feeds, and exits with an error when one of them is missed. The mismatch samples of codes_mismatch are left out. `make check` is the test command that CI runs. It runs the configurations in `signoff/` side by side, whisar.toml first, collects every exit status, and fails if any configuration fails. Each configuration's log is in `build/signoff_logs`, with the wall and CPU time of each in `times.tsv`.
+`make sim` converts one input, 127.5 LSB unless you set `SIM_INPUT` (in LSB), at tt on transistors and in the model, on one core unless you set `SIM_JOBS`. It took 90 s in the clean clone of commit c4ffac3, where it converted 127.5 LSB to 127 and exited 0, and it leaves its logs in `build/sim/spec/convert`, prints every row that the convert bench feeds, and exits with an error when one of them is missed. The mismatch samples of codes_mismatch are left out. `make check` is the test command that CI runs. It runs the configurations in `signoff/` side by side, whisar.toml first, collects every exit status, and fails if any configuration fails. Each configuration's log is in `build/signoff_logs`, with the wall and CPU time of each in `times.tsv`.
 
-If you have ngspice and the kit but not signoff, `make decks` (which itself needs signoff) writes the convert bench as plain ngspice decks into `build/decks/tt`, `build/decks/ss_cold` and `build/decks/ff_hot`. Each folder holds `convert.sp` with its own copies of the corner's model header, the cell netlists that signoff gives the convert bench, the front-end and converter netlists, the timepoint source, and a `.spiceinit` with the simulator settings of CI. The kit is named by its absolute path in `header.spice`, so edit that file if your kit lies elsewhere. Set the input with `.param vin_lsb=127.5` in `convert.sp` (in LSB of vref/256). To run a deck, change to its folder, so that ngspice reads the `.spiceinit`, and run `ngspice -b convert.sp -o convert.log`. In the clean clone of commit df182cf, the deck at tt took 65 s on one core and wrote the data bits, done and the plate voltages to `convert.dat`, the same table, byte for byte, as the convert bench of `make sim` there (code 127 for 127.5 LSB).
+If you have ngspice and the kit but not signoff, `make decks` (which itself needs signoff) writes the convert bench as plain ngspice decks into `build/decks/tt`, `build/decks/ss_cold` and `build/decks/ff_hot`. Each folder holds `convert.sp` with its own copies of the corner's model header, the cell netlists that signoff gives the convert bench, the front-end and converter netlists, the timepoint source, and a `.spiceinit` with the simulator settings of CI. The kit is named by its absolute path in `header.spice`, so edit that file if your kit lies elsewhere. Set the input with `.param vin_lsb=127.5` in `convert.sp` (in LSB of vref/256). To run a deck, change to its folder, so that ngspice reads the `.spiceinit`, and run `ngspice -b convert.sp -o convert.log`. In the clean clone of commit c4ffac3, the deck at tt took 61 s on one core and wrote the data bits, done and the plate voltages to `convert.dat`, the same table, byte for byte, as the convert bench of `make sim` there (code 127 for 127.5 LSB).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as schematics, and the generator of the capacitor array |
-| layout | one Magic script for each drawn block (cap_array, comparator, tp_switch, cap_hold, cap_top), and `doc/plot_layout.py` draws their pictures |
+| layout | one Magic script for each drawn block (cap_array, bp_bank, comparator, tp_switch, cap_hold, cap_top), and `doc/plot_layout.py` draws their pictures |
 | spice | whisar_frontend and whisar_adc, the hand-written levels above the leaves |
 | rtl, flow | sar_ctrl, its synthesis to kit cells, and in flow/orfs its run through the stock OpenROAD flow |
 | model | the real-number model of the converter |
 | benches | the ngspice decks that signoff runs, the model bench, logic bench and reset test, and the generated timepoint source |
 | whisar | the command benches, the histogram, transition and spectrum code, measurement code for the decks, the netlist writer and the preflight check |
-| signoff | the sign-off configurations (whisar.toml, and one for each drawn block: cap_array.toml, comparator.toml, tp_switch.toml, cap_hold.toml and cap_top.toml), the locked limits and the pending list |
+| signoff | the sign-off configurations (whisar.toml, and one for each drawn block: cap_array.toml, bp_bank.toml, comparator.toml, tp_switch.toml, cap_hold.toml and cap_top.toml), the locked limits and the pending list |
 | sweeps | configurations that serve `make crossings` (crossings.toml) and `make decks` (decks.toml); they include signoff/whisar.toml and are not sign-offs |
 | doc | the datasheet with its plots and their scripts, the design review table, the notes on design failures and the crossings |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
@@ -119,6 +124,7 @@ Each bench feeds vin through 10 kΩ (the step bench through 50 Ω or 10 kΩ), vr
 | comparator_flip | the extracted comparator alone, each input on 6 pF behind 10 kΩ, bisecting the flip point in 14 runs of three strobes (signoff/comparator.toml) | flip_mv, flip_lsb |
 | tp_switch_step | the extracted reset switch alone on 6.2 pF, opened with 0.2 ns edges (signoff/tp_switch.toml) | step_mv, step_lsb |
 | cap_hold_value | the extracted hold capacitor alone in the MSB trial, by one AC point at 1 MHz, against 256 kit units and the array's wiring (signoff/cap_hold.toml) | c_hold_ff, c_array_ff, hold_error_pct |
+| bp_bank_tau | the extracted switch bank alone, each bit loaded with its share of the array, each trial path's time constant from one decade of its approach (signoff/bp_bank.toml) | each bit's time constants, tau_spread_pct over bits 7 to 4 |
 | cap_top_value | the extracted fixed capacitor against the kit's MIM of the same size, by one AC point at 1 MHz (signoff/cap_top.toml) | cap_ff, reference_ff, error_pct |
 | hold_cap | the front end as just after F1, by one AC point at 1 MHz, inside the convert and model commands | c_hold_ff, the hold node's capacitance with its reference copy floating, and c_top_ff |
 | overrange | an input 50 mV past a rail, then a normal one (`make crossings` only) | first_code, next_code, next_error_lsb and the top plate's extremes |
@@ -135,7 +141,7 @@ The configurations of these sweeps live in `sweeps/`, outside `signoff/`, becaus
 
 ## Tool versions
 
-`.ci/run` prints the versions of the tools that it uses. The clean run of commit df182cf printed these.
+`.ci/run` prints the versions of the tools that it uses. The clean runs of commits df182cf and c4ffac3 printed these.
 
 | Tool | Version |
 |---|---|
@@ -153,26 +159,31 @@ The configurations of these sweeps live in `sweeps/`, outside `signoff/`, becaus
 
 ## Run time
 
-`.ci/run` in a fresh clone of commit df182cf, with shared/ beside it and an empty HOME, ended SIGNOFF PASS on both configurations with signoff/pending empty in 1613 s (26.9 minutes) of wall time and 174 CPU minutes (10266 s user and 159 s system, from `/usr/bin/time -v` around `.ci/run`), on this machine's 8 cores on 2026-12-25. For part of that run three single-threaded layout jobs (Magic, Netgen and short ngspice runs) shared the machine. `make signoff` ran the two configurations side by side, and `build/signoff_logs/times.tsv` gave each one's share:
+`.ci/run` in a fresh clone of commit c4ffac3, with shared/ beside it and an empty HOME, ended SIGNOFF PASS on all seven configurations with signoff/pending empty in 1648 s (27.5 minutes) of wall time and 178 CPU minutes (10503 s user and 151 s system, from `/usr/bin/time -v` around `.ci/run`), alone on this machine's 8 cores on 2026-12-25. `make signoff` ran the configurations side by side, whisar.toml first, and `build/signoff_logs/times.tsv` gave each one's share:
 
-| Configuration | Wall time | CPU minutes |
+| Configuration | Wall time | CPU |
 |---|---|---|
-| whisar.toml: 34 rows in 1282 s, then 3 planted faults in 319 s | 1601 s | 173 |
-| cap_array.toml: DRC, LVS, extraction, bit_weights at three corners and its fault | 13 s | 0.5 |
-| installation, netlists, synthesis, layout and tests, before `make signoff` | about 12 s | about 1 |
+| whisar.toml: 34 rows in 1236 s, then 3 planted faults in 396 s | 1633 s | 174.7 min |
+| bp_bank.toml: DRC, LVS, extraction, tau_spread at three corners and its fault | 43 s | 68 s |
+| cap_array.toml: the same for the array, with bit_weights in 30 samples at each corner | 24 s | 33 s |
+| comparator.toml | 21 s | 23 s |
+| cap_hold.toml | 21 s | 12 s |
+| tp_switch.toml | 16 s | 10 s |
+| cap_top.toml | 15 s | 9 s |
+| installation, netlists, synthesis, layout and tests, before `make signoff` | about 15 s | about 1 min |
 
-Within whisar.toml, from the times of each run folder's files in that run:
+The block configurations finish within the first minute beside whisar.toml, so the wall time is that of whisar.toml alone. Within whisar.toml, from the times of each run folder's files in that run:
 
 | Bench | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|
-| convert: conversion, block decks and model | 54 | 87 s mean, 99 s at most | 78 |
-| step: input steps from 50 Ω and 10 kΩ | 31 | 118 s mean, 164 s at most | 61 |
-| model: block decks, ramp and sine | 30 | 22 s | 11 |
-| offset | 36 | 7 s | 4 |
-| power | 1 | 193 s | 3 |
-| reference_code, reference, noise, flow, logic | 19 | 1 s to 75 s | 5 |
-| planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 319 s in all | about 20 |
+| convert: conversion, block decks and model | 54 | 92 s mean, 116 s at most | 83 |
+| step: input steps from 50 Ω and 10 kΩ | 31 | 96 s mean, 138 s at most | 49 |
+| model: block decks, ramp and sine | 30 | 24 s | 12 |
+| offset | 36 | 9 s | 6 |
+| power | 1 | 156 s | 3 |
+| reference_code, reference, noise, flow, logic | 19 | 1 s to 69 s | 6 |
+| planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 396 s in all | about 20 |
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread (94.7 s user for `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1`, alone on the machine in a clean clone of commit 4d55404, whose convert bench is the same). The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time. The step bench runs at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5.
 
-On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean runs of commits 4d55404, 2bd33ca and 71a70b8, whose circuit and benches were the same as here, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
+On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes, so this run leaves 2.5 minutes and 22 CPU minutes. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean run of commit df182cf, before the blocks were drawn, took 1613 s and 174 CPU minutes with three single-threaded layout jobs beside it, and those of commits 4d55404, 2bd33ca and 71a70b8, on the same circuit, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
