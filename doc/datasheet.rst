@@ -459,6 +459,71 @@ The limits come from the converter's budgets, and each configuration gives its r
 Integrating whisar
 ------------------
 
-The capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors are drawn and extracted. The logic is kit cells, and the routes between the blocks are estimated wire loads, so the figures above hold for that netlist, and the macro has no layout of its own yet.
+The capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors are drawn and extracted, and each is signed off alone. The routes between them are not drawn yet, so the macro has no layout, LEF or GDS of its own, and the figures above hold for the drawn blocks joined by estimated wire loads, with the logic as kit cells.
 
-Drive vin from at most 10 kΩ, and vref and vcm from at most 100 Ω and 1 kΩ. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. An input 50 mV beyond either rail reads 0 or 255 (the window rows), and the conversion after it reads right (``make crossings`` on the earlier switch timing, recorded in ``doc/crossings.rst``). You may switch the input at any point of a conversion. A step after F1 leaves the conversion in progress alone, and the next conversion reads the new input if the step comes no later than 0.2 µs after done from 10 kΩ. The plots need matplotlib, which only the scripts in ``doc/`` import.
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - State
+   * - Schematic
+     - ``xschem/*.sch`` for the leaf cells, ``spice/whisar_frontend.spice`` and ``spice/whisar_adc.spice`` for the levels above (hand-written SPICE)
+     - complete; ``make netlists`` writes the leaves' SPICE to ``build/spice``
+   * - Control logic
+     - ``rtl/sar_ctrl.sv``, synthesised to sky130_fd_sc_hd by ``flow/synth.sh``
+     - complete; placed and routed by the stock OpenROAD flow as a check, not as a view of the macro
+   * - SPICE for your own benches
+     - ``make decks`` writes plain ngspice decks of the convert bench to ``build/decks/CORNER``
+     - complete, with the drawn blocks extracted
+   * - Layout
+     - ``layout/*.tcl``, built by ``make layout`` into ``build/layout``
+     - six blocks drawn; the front end is not assembled
+   * - LEF abstract
+     - none yet
+     - comes with the assembled front end
+   * - Behavioural model
+     - ``model/whisar_model.sv``, a real-number model around ``rtl/sar_ctrl.sv`` in Icarus
+     - complete; every setting must be given, from block simulations or your own values
+
+The drawn blocks alone take 31,100 µm² (cap_array 11,139 µm², cap_hold 17,140, bp_bank 1,508, comparator 407, two cap_top 771 and two tp_switch 161, as signoff measures each block's area). The assembled front end will be larger by its routes and guard rings.
+
+Connect your logic to clk, rst_n, start, data[7:0] and done. data and done change 0.36 ns to 1.66 ns after the rising edge of clk that ends a conversion (R10, into 5 fF, ff_hot to ss_cold, in the convert runs of the CI run above). done stays high for one clock, and data holds the code for the whole next conversion, so capture data on the rising edge at which you see done high (R1 of the next conversion).
+
+Drive vin from at most 10 kΩ and vref from 1 Ω to 100 Ω. The benches cover input steps from 50 Ω and from 10 kΩ, and vref from 1 Ω and from 100 Ω. vref sees a step of charge at every trial, and cap_hold carries its own decoupling to vss. Drive vcm at vdd/2 from at most 1 kΩ, from a source that can sink as well as source current: through the bench's 1 kΩ the macro draws up to 32 µA from vcm and pushes up to 30 µA back in its switching transients, and on average it pushes 0.22 µA to 0.25 µA into vcm (0.21 µW at tt). An input 50 mV beyond either rail reads 0 or 255 (the window rows), and the conversion after it reads right (the overrange bench of ``make crossings``, recorded in ``doc/crossings.rst``). You may switch the input at any point of a conversion. A step after F1 leaves the conversion in progress alone, and the next conversion reads the new input if the step comes no later than 0.2 µs after done from 10 kΩ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Power, vdd and vref
+     - 2.90 µW
+     - 3.59 µW
+     - 5.13 µW
+     - power bench, extracted blocks; tt in CI, the other corners by ``signoff sim signoff/whisar.toml power --corner tt,ss_cold,ff_hot --samples 0`` on the circuit of commit c4ffac3
+   * - SNDR, lowest of 10 samples
+     - 49.42 dB
+     - 49.45 dB
+     - 49.36 dB
+     - model, CI run above
+   * - ENOB, from that SNDR
+     - 7.92 bits
+     - 7.92 bits
+     - 7.91 bits
+     - (SNDR - 1.76 dB) / 6.02 dB
+   * - SFDR, lowest of 10 samples
+     - 67.8 dB
+     - 67.3 dB
+     - 66.9 dB
+     - model's sine records of the CI run above, ``sfdr_db`` in ``whisar/spectrum.py``
+   * - Walden figure of merit
+     - 120 fJ/step
+     - 148 fJ/step
+     - 213 fJ/step
+     - power / (2^ENOB x 100 kS/s), from the rows above
+
+The plots need matplotlib, which only the scripts in ``doc/`` import.

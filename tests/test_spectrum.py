@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from whisar.spectrum import SpectrumError, enob, sndr_db
+from whisar.spectrum import SpectrumError, enob, sfdr_db, sndr_db
 
 LENGTH = 4096
 CYCLES = 2039
@@ -87,3 +87,17 @@ def test_signal_not_in_its_bin_fails():
         sndr_db(np.full(LENGTH, 128), 67)
     with pytest.raises(SpectrumError):
         sndr_db(np.full(LENGTH, np.nan), 67)
+
+
+@pytest.mark.parametrize("small, large", [(301, 1201), (1201, 301)])
+def test_sfdr_takes_the_largest_spur(small, large):
+    # Two spurs 40 dB and 60 dB under the signal, in either order of frequency
+    vin = 32768 + tone(67, 25000) + tone(large, 250, phase=0.3) + tone(small, 25, phase=1.1)
+    result = sfdr_db(quantise(vin, 16), 67)
+    print(f"spurs at {large} and {small}: SFDR {result:.3f} dB")
+    assert result == pytest.approx(40.0, abs=0.05)
+
+
+def test_sfdr_checks_the_record_as_sndr_does():
+    with pytest.raises(SpectrumError):
+        sfdr_db(np.zeros(32), 3)

@@ -46,6 +46,18 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / rest.sum())
 
 
+def sfdr_db(codes, cycles):
+    """SFDR in dB of the same record: the signal bin against the largest other bin but DC."""
+    samples = np.asarray(codes, dtype=float)
+    sndr_db(samples, cycles)
+    length = len(samples)
+    power = np.abs(np.fft.rfft(samples)) ** 2 / length**2
+    power[1:(length + 1) // 2] *= 2
+    rest = power.copy()
+    rest[[0, cycles]] = 0
+    return 10 * math.log10(power[cycles] / rest.max())
+
+
 def enob(sndr_db):
     """Effective number of bits of an SNDR in dB."""
     if not math.isfinite(sndr_db):
