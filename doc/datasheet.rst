@@ -313,11 +313,13 @@ The hold node's reference half returns to a copy of vref that is sampled with th
      -
      - 0 LSB
 
-The rails in the table are those of the whole run. Their extremes come at the MSB trials of the conversions whose inputs lie 50 mV outside the range and of those at the other end of the range, not at the step. From a step at R0 or while idle to the F1 after it, the top plate stays at least 0.263 V under vdd and 0.551 V above vss at every corner (both at ss_cold while idle, read in the runs' ``step.dat``). No row bounds the hold node under a step after F1, because it has no path from the input, and the earlier switch timing that failed the window rows left it at least 0.74 V inside both rails too. The bottom plates were read in copies of the twelve step decks from 50 Ω of the CI run of commit 4d55404, with only the array drawn, run again with every plate written out. After the step, R0 included, they stay between 50 mV below vss and 57 mV above vdd, which is the over-range input they track plus 7 mV at R0 (ff_hot, bit 0, step down). Over the whole run they dip to -0.40 V at R3 of the conversion before the step, as in the convert runs, where the dropped MSB falls.
+The rails in the table are those of the whole run. Their extremes come at the MSB trials of the conversions whose inputs lie 50 mV outside the range and of those at the other end of the range, not at the step. From a step at R0 or while idle to the F1 after it, the top plate stays at least 0.263 V under vdd and 0.551 V above vss at every corner (both at ss_cold while idle, read in the runs' ``step.dat``). No row bounds the hold node under a step after F1, because it has no path from the input, and the earlier switch timing that failed the window rows left it at least 0.74 V inside both rails too. The step bench writes every bottom plate, and in the 31 step runs of the CI run above, read over the whole run with R0 included, the plates stay between -0.38 V (bit 6 at R3 of the first conversion, ff_hot, where the dropped MSB falls) and 0.148 V above vdd (bit 0 at R0 of the conversion after an input 50 mV above vref, ff_hot, the input's own 50 mV and 98 mV more as tracking restarts). The top plate and the hold node stay inside the rails in every one of those runs and of the 54 convert runs, the hold node at least 0.67 V above vss and 0.75 V under vdd.
 
 A reset asserted within a conversion and a conversion that ends after start fell restart tracking as R0 does. In one run each at tt, a conversion of 50 mV below vss had the input step to 254.5 LSB from 50 Ω at 7.5 µs, in its bit trials. A reset asserted at 8.25 µs restarted tracking at once (tp_on rose at 8.252 µs), with the top plate at most 1.370 V and the hold node between 0.892 V and 1.055 V. start falling at 8.25 µs let the conversion finish and restarted tracking at its done (12.504 µs), with the top plate at most 1.362 V (``signoff sim signoff/whisar.toml step --corner tt --samples 0 --at step_ohms=50 --at direction=1 --at idle=0 --at until_done=0 --at step_delay_us=-5 --at restart=1,2`` on the circuit of commit d0e0642, read in each run's ``step.dat``). The conversion that start's fall let finish read 0, the code of its input. These two runs are not in CI.
 
 A reset, a falling start and a 1% step of vdd and vref together were also tried in each phase of the second conversion at ff_hot: at R0, in tracking 0.75 µs after it, 0.25 µs after F1 in the MSB trial, and at 17.25 µs in the bit trials. These were edited copies of the step deck on the circuit of commit d0e0642, with the capacitor array extracted and the other blocks schematic, and none is in CI. The input was 50 mV below vss for the reset and start runs and 64.5 LSB of the flat supply for the supply steps. In every run the top plate and the hold node stayed inside the rails over the whole run, at least 0.77 V above vss and 0.07 V under vdd. Every conversion that finished read 0 after a reset or a falling start. With the supply step, the conversion under way read 63, the ratiometric code, when the step came in tracking, at R0 or in the MSB trial, and 64 when it came in the bit trials, after the MSB had been decided against the old vref. The next conversion read 63 in every case. A reset at R0 cut that done pulse short, as a reset clears data and done.
+
+With every drawn block extracted (commit a2a4e6e, ff_hot, 50 Ω, not in CI), the same trials were run again, except the supply step. The input step came at R0 of the second conversion, in tracking 0.75 µs later, 0.25 µs after F1 and in the bit trials, up and down (``signoff sim signoff/whisar.toml step --corner ff_hot --at step_ohms=50 --at direction=-1,1 --at idle=0 --at until_done=1 --at step_delay_us=0,0.75,1.75,5.25 --samples 0``). Every conversion in progress and every next conversion read its right code, and the top plate stayed at least 0.081 V under vdd and 0.099 V above vss, the hold node at least 0.75 V inside both rails. A reset and a falling start came in the bit trials (the bench's restart = 1 and 2) and, in edited copies of those decks, at R0 of the first conversion, in its tracking and between its F1 and R2. Every conversion read its right code, 0 where the step came after its F1 and 254 where it came before, and the top plate stayed at least 0.080 V under vdd and 0.151 V above vss, the hold node at least 0.77 V inside both rails. The supply step in each phase was run only on the circuit of commit d0e0642, with only the array drawn.
 
 A reset restarts tracking in the same order as R0, in copies of the reset runs that held the solver's steps to 0.05 ns for 15 ns after rst_n fell. The trial switches opened 1.47 ns after rst_n crossed vdd/2, tp_on rose 0.26 ns later and trk 0.69 ns after that, against 0.27 ns and 0.70 ns at R0. tp_on_b, which turns the reset PMOS on, falls 0.14 ns before the trial switches open on a reset, as it does by 0.19 ns at R0 at tt. Off the clock edges, the solver's steps in the longer runs were too coarse to resolve this order, so only those copies give it.
 

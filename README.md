@@ -66,7 +66,7 @@ Six blocks are drawn in Magic, each by its own script in `layout/`: the capacito
 | hold_value (cap_hold.toml) | ±2% of the extracted array's top plate | +0.85% (ff_hot) | extracted hold capacitor alone |
 | cap_top_value (cap_top.toml) | ±1% of the kit's MIM of the same size | +0.73% (ff_hot) | extracted fixed capacitor alone |
 
-The planted faults ran in the same CI run and were caught: comparator_pair (the input pair drawn 0.15 µm long, caught by comparator_offset at 1.023 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.00 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures), and one layout slip for each drawn block, each caught by its block's row or by LVS (`doc/datasheet.rst` gives them). `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.39 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.12 V above vdd. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
+The planted faults ran in the same CI run and were caught: comparator_pair (the input pair drawn 0.15 µm long, caught by comparator_offset at 1.023 LSB), cap_array_bit6 (bit 6 drawn and typed with 63 units, which LVS cannot see, caught by model_dnl at 0.94 to 1.00 LSB), sar_ctrl_edge (bit 3's register on the falling edge, caught by logic_bench with 139 failures), and one layout slip for each drawn block, each caught by its block's row or by LVS (`doc/datasheet.rst` gives them). `signoff/pending` is empty. The same conversions put a bottom plate held at ground as low as -0.39 V (ff_hot, 127.5 LSB) and a plate at vref up to 0.12 V above vdd, and the step runs a plate up to 0.148 V above vdd at R0 after an input 50 mV above vref (ff_hot), while the top plate and the hold node stay inside the rails in every run, read over the whole run with R0 included. No row bounds the bottom plates, and `doc/failures.rst` and `doc/crossings.rst` explain both.
 
 ## Setting up
 
@@ -184,6 +184,6 @@ The block configurations finish within the first minute beside whisar.toml, so t
 | reference_code, reference, noise, flow, logic | 19 | 1 s to 69 s | 6 |
 | planted faults, cap_array_bit6's 30 model runs among them, after the rows | 3 | 396 s in all | about 20 |
 
-One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 95 s of CPU on one thread (94.7 s user for `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1`, alone on the machine in a clean clone of commit 4d55404, whose convert bench is the same). The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time. The step bench runs at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5.
+One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 80 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` on commit a2a4e6e, with every drawn block extracted, alone on the machine, took 81.5 s of wall time, 79.7 s user and 2.4 s system. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time. The step bench runs at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5.
 
 On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes, so this run leaves 2.5 minutes and 22 CPU minutes. The clean run of commit 7745028, which adds the datasheet's integration section and the SFDR code and its tests to the same circuit, ended the same way with the same figures in 1681 s (28.0 minutes) and 185 CPU minutes (10934 s user and 164 s system), whisar.toml taking 1666 s and 182 CPU minutes (its rows 1285 s, its faults 380 s) and every block configuration under 50 s. This sentence is the only change after it. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean run of commit df182cf, before the blocks were drawn, took 1613 s and 174 CPU minutes with three single-threaded layout jobs beside it, and those of commits 4d55404, 2bd33ca and 71a70b8, on the same circuit, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
