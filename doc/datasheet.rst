@@ -1,7 +1,7 @@
 whisar datasheet
 ================
 
-whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.9 µW at the typical corner, control logic included. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
+whisar is an 8-bit successive-approximation ADC macro for SKY130, made for housekeeping channels such as a battery, a supply or a slow sensor. It converts 0 V to vref at 100 kS/s from a 1 MHz clock, ten clocks a conversion, and draws 2.9 µW at the typical corner, control logic included, with the logic simulated as the kit's SPICE cell netlists. It runs from 1.62 V to 1.98 V and from -40 °C to 85 °C, with vref equal to vdd and vcm equal to vdd/2.
 
 How it works
 ------------
@@ -38,7 +38,7 @@ Ports
      - 1 MHz, 50% duty, into a kit clock buffer (clkbuf_2)
    * - rst_n
      - in
-     - Active low, asserted asynchronously, released through a two-stage synchroniser
+     - Active low, asserted asynchronously, released through a two-stage synchroniser. Assert rst_n after power-up. Without a reset the phase counter can start in an unused state, in which it raises done every 2 to 4 clocks with wrong codes for as long as start stays high
    * - start
      - in
      - Synchronised by two flip-flops. Held high, the macro converts back to back at clk/10
@@ -77,7 +77,7 @@ The input is tracked for 1.5 µs, from R0 to F1, by the top plate and the bottom
 Electrical characteristics
 --------------------------
 
-The figures come from one CI run, ``.ci/run`` in a clean clone of commit c4ffac3 on 2026-12-25, which ended SIGNOFF PASS on all seven configurations in ``signoff/``, with every planted fault caught and signoff/pending empty. The plots below were made from the output of that run, except where a caption names another. The source column says what was simulated. "Extracted" means the capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors drawn in Magic and extracted with capacitance only, with the logic as kit cells and the routes between the blocks as estimated wire loads. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
+The figures come from one CI run, ``.ci/run`` in a clean clone of commit c4ffac3 on 2026-12-25, which ended SIGNOFF PASS on all seven configurations in ``signoff/``, with every planted fault caught and signoff/pending empty. The plots below were made from the output of that run, except where a caption names another. The source column says what was simulated. "Extracted" means the capacitor array, the switch bank, the comparator, the reset switches, the hold capacitor and the fixed capacitors drawn in Magic and extracted with capacitance only, with the logic as kit cells and the routes between the blocks as estimated wire loads. The kit cells are the kit's SPICE netlists (sky130_fd_sc_hd.spice), which carry no junction areas and no wiring capacitance, so the vdd share of every power figure, most of it the logic's, is lower than a chip draws. "Model" means the real-number model in Icarus, whose settings each run takes from its own simulations of the blocks (the extracted array's bit capacitances, the hold node's capacitance, the offset bench's flip point and decision delay and the noise bench's estimate) at the same corner and mismatch sample.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -139,7 +139,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      -
      -
      - at most 10 µW, stretch 6 µW
-     - Extracted
+     - Extracted blocks, logic as the kit's SPICE cell netlists without junction or wiring capacitance
    * - Comparator offset, sigma
      - 30 samples at 1.62 V
      - 0.52 LSB
@@ -190,7 +190,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
      -
      - Extracted
 
-The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. While the macro idles with start low it draws far less, most of it the clock's load on sar_ctrl. At ff_hot, where leakage is highest, the idle bench measured the current averaged over 8 µs with the clock running and with it stopped after four periods:
+The power is the average from vdd and vref over two conversions of a ramp. vcm returns 0.21 µW to its source at tt, which is not counted. While the macro idles with start low it draws far less, most of it the clock's load on sar_ctrl. The logic is simulated as the kit's SPICE cell netlists, which carry no junction or wiring capacitance, so the clock-running figure below is lower than a chip draws for the same reason as the power above. The clock-stopped figures are leakage. At ff_hot, where leakage is highest, the idle bench measured the current averaged over 8 µs with the clock running and with it stopped after four periods:
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +506,7 @@ Drive vin from at most 10 kΩ and vref from 1 Ω to 100 Ω. The benches cover in
      - 2.90 µW
      - 3.59 µW
      - 5.13 µW
-     - power bench, extracted blocks; tt in CI, the other corners by ``signoff sim signoff/whisar.toml power --corner tt,ss_cold,ff_hot --samples 0`` on the circuit of commit c4ffac3
+     - power bench, extracted blocks, logic as the kit's SPICE cell netlists without junction or wiring capacitance; tt in CI, the other corners by ``signoff sim signoff/whisar.toml power --corner tt,ss_cold,ff_hot --samples 0`` on the circuit of commit c4ffac3
    * - SNDR, lowest of 10 samples
      - 49.42 dB
      - 49.45 dB

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, fixing what it found added one, and a review of those repairs added one more. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked out by arithmetic from the plan and were not simulated. Figures in the fixes say where they come from.
+The plan was reviewed before design, its specification and plan were read again for a second set of cases, the first cut of the converter was reviewed once it had run in CI, the crossings added three findings, building the model, the logic bench and the flow added three more, a review of the signed-off converter added eighteen, fixing what it found added one, a review of those repairs added one more, and a reading of the power figures and the reset added one. Each finding below gives the failing case, the fix and the test or run that covers it. The last column says whether that test runs in CI now. The figures in the failing cases of the first two reviews were worked out by arithmetic from the plan and were not simulated. Figures in the fixes say where they come from.
 
 First review
 ------------
@@ -507,3 +507,25 @@ Review of the step and reference repairs
      - The input switches open one delay stage after tp_on_b rises at F1 and the MSB trial starts one stage later, so no plate follows vin or floats after sampling. Letting the plates float until R2 was tried first and left the top plate 21 mV above vdd at ff_hot for a step 20 ns after F1, through the off input switches' leakage.
      - window_top_floor, window_top_ceiling and window_code at every corner from 50 Ohm and 10 kOhm, trial_code at R5 at tt, the logic bench's switch-order checks, and ``make steps`` over a whole conversion.
      - yes
+
+Found in the power figures and the reset
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 25 20 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Runs
+   * - 53
+     - Power omits the logic's junction and wiring capacitance, and the power-up reset is unstated
+     - The kit's cell netlists lack it. An unreset counter can raise done with wrong codes.
+     - minor
+     - The datasheet and README state both.
+     - none
+     - no

@@ -35,8 +35,8 @@ Six blocks are drawn in Magic, each by its own script in `layout/`: the capacito
 | top_plate_floor | at least 0 V, on the 48 convert runs | 0.112 V (ss_cold, 254.5 LSB) | extracted blocks, estimated routes |
 | top_plate_ceiling | at most 0 V above vdd, on the 48 convert runs | -0.105 V (ss_cold, 1.5 LSB) | extracted blocks, estimated routes |
 | codes_mismatch | ±2 LSB, 127.5 and 128.5 LSB at tt, 3 mismatch samples | 0 LSB in every sample | extracted blocks, estimated routes |
-| power_typical | at most 10 µW at tt | 2.90 µW: vdd 1.35 µW, vref 1.55 µW (vcm -0.21 µW apart) | extracted blocks, estimated routes |
-| power_stretch (stretch) | at most 6 µW at tt | 2.90 µW | extracted blocks, estimated routes |
+| power_typical | at most 10 µW at tt | 2.90 µW: vdd 1.35 µW, vref 1.55 µW (vcm -0.21 µW apart) | extracted blocks, estimated routes, logic as the kit's SPICE cell netlists without junction or wiring capacitance |
+| power_stretch (stretch) | at most 6 µW at tt | 2.90 µW | extracted blocks, estimated routes, logic as the kit's SPICE cell netlists without junction or wiring capacitance |
 | comparator_offset | sigma at most 1 LSB, 30 samples at 1.62 V | 0.52 LSB (tt) | front end, extracted blocks, estimated routes |
 | comparator_noise | at most 0.25 LSB rms, an estimate from .noise | 0.047 LSB rms (ff_hot), 0.011 at the least | front end, extracted blocks, estimated routes |
 | offset_systematic | ±0.2 LSB without mismatch, vref from 1 Ω and from 100 Ω | -0.070 LSB (tt and ss_cold, vref from 100 Ω) to +0.039 LSB (ff_hot, vref from 1 Ω) | front end, extracted blocks, estimated routes |
