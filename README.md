@@ -186,4 +186,4 @@ The block configurations finish within the first minute beside whisar.toml, so t
 
 One run of the convert bench at tt, the conversion on transistors with the block decks and the model's conversion, takes about 80 s of CPU on one thread: `signoff sim signoff/whisar.toml convert --corner tt --at vin_lsb=127.5 --samples 0 -j 1` on commit a2a4e6e, with every drawn block extracted, alone on the machine, took 81.5 s of wall time, 79.7 s user and 2.4 s system. The benches release reset at 0.25 µs and let the solver take up to 50 ns between clock edges, while the timepoint source keeps its steps at 0.25 ns for 6 ns after each edge. Device evaluation in sar_ctrl's kit cells takes most of the time. The step bench runs at 31 points: 12 for the rails from 50 Ω at R0 and while idle, 4 from 10 kΩ at R0, 1 for the latest step, 12 for a step 0.25 µs after F1 and 2 for a step at R5.
 
-On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes, so this run leaves 2.5 minutes and 22 CPU minutes. The clean run of commit 7745028, which adds the datasheet's integration section and the SFDR code and its tests to the same circuit, ended the same way with the same figures in 1681 s (28.0 minutes) and 185 CPU minutes (10934 s user and 164 s system), whisar.toml taking 1666 s and 182 CPU minutes (its rows 1285 s, its faults 380 s) and every block configuration under 50 s. The clean run of commit 3a235af, which adds the front end's pending row and documents only, ended the same way with the same figures in 1526 s (25.4 minutes) and 165 CPU minutes (9774 s user and 147 s system), whisar.toml taking 1513 s and 163 CPU minutes. This sentence is the only change after it. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean run of commit df182cf, before the blocks were drawn, took 1613 s and 174 CPU minutes with three single-threaded layout jobs beside it, and those of commits 4d55404, 2bd33ca and 71a70b8, on the same circuit, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
+On 2 cores this run would take about 90 minutes of wall time if the runs kept both cores busy, inside CI's two hours but with little to spare. The budget is 30 minutes on 8 cores and 200 CPU minutes, so this run leaves 2.5 minutes and 22 CPU minutes. The clean run of commit 7745028, which adds the datasheet's integration section and the SFDR code and its tests to the same circuit, ended the same way with the same figures in 1681 s (28.0 minutes) and 185 CPU minutes (10934 s user and 164 s system), whisar.toml taking 1666 s and 182 CPU minutes (its rows 1285 s, its faults 380 s) and every block configuration under 50 s. The clean run of commit 3a235af, which adds the front end's pending row and documents only, ended the same way with the same figures in 1526 s (25.4 minutes) and 165 CPU minutes (9774 s user and 147 s system), whisar.toml taking 1513 s and 163 CPU minutes. The clean run of commit 6afd0ed, which changes documents only, ended the same way with the same figures on 2026-12-26 in 2642 s (44.0 minutes) and 298 CPU minutes (17654 s user and 221 s system), whisar.toml taking 2615 s and 294 CPU minutes (its rows 2123 s, its faults 491 s) and every block configuration under 70 s. One conversion at tt, the command above run alone in that clone right after it, took 116.6 s of wall time and 114.8 s user against 79.7 s on commit a2a4e6e, so the machine ran about 1.4 times slower per thread that day. At that speed the run is over the budget of 30 minutes and 200 CPU minutes, and on 2 cores it would take about 150 minutes, over CI's two hours. This paragraph's last four sentences are the only change after that run. This machine has run the same work up to twice as fast or as slow from hour to hour: the clean run of commit df182cf, before the blocks were drawn, took 1613 s and 174 CPU minutes with three single-threaded layout jobs beside it, and those of commits 4d55404, 2bd33ca and 71a70b8, on the same circuit, took 1741 s and 194 CPU minutes, 1581 s and 173, and 1435 s and 155.
